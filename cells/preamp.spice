@@ -1,0 +1,58 @@
+* ============================================================================
+* preamp.spice : NMOS input pair with level-shifted PMOS mirror loads
+* ============================================================================
+* The loads M3/M5 are diodes whose connection runs through NMOS source
+* followers, so D sits a follower Vgs above P: D = vdd - Vsg3 + Vgs_f. A plain
+* PMOS diode would leave D at 0.38 V at ss -40 C 1.62 V, below the pair's
+* need. The pair and the tail sink carry I0 = 24 uA plus the replica's 2 uA;
+* the shunt cell returns its own current to S through its feedback sink.
+*
+* Node voltages (hand estimate from the device figures of the kit notes):
+*   node      ss -40 C 1.62 V       ff 125 C 1.62 V
+*             CM 0.9    CM 1.1      CM 0.9    CM 1.1
+*   S         0.32      0.52        0.45      0.65
+*   P1,P2     0.31      0.31        0.57      0.57
+*   D1,D2     1.10      1.10        1.12      1.12
+*   Vsd M3    0.52      0.52        0.50      0.50
+*   Vds pair  0.78      0.58        0.67      0.47
+* The tail sink keeps Vds >= 0.3 V against a 0.1 V Vdsat at the worst case.
+* ============================================================================
+.subckt preamp vdd vss inp inn nb D1 D2 P1 P2 S
+
+* ---------------------------------------------------------------- input pair
+* lvt 2 x 8/1 a side: 12 uA each in moderate inversion, gm ~0.22 mS;
+* sigma(dVth) ~1.9 mV for the pair. Two fingers a side for a common-centroid array.
+* The p-well is isolated and tied to S (no body effect at CM 1.1 V).
+xm1a  D1  inp S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b  D1  inp S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a  D2  inn S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b  D2  inn S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- tail
+* 26 uA (I0 24 + replica 2): L=4 keeps channel-length modulation out of the
+* pair current when S moves 0.2 V over the common-mode range
+xmt   S   nb  vss vss sky130_fd_pr__nfet_01v8 w=78 l=4 ad=22.6 as=22.6 pd=156.58 ps=156.58
+
+* ---------------------------------------------------------------- loads
+* 8/0.5 at 16 uA: Vsg ~1.2 V; short L keeps the P-node capacitance low
+xm3   D1  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5   D2  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- level shift
+* followers in the substrate: their body effect adds to the shift, which is wanted
+xmf1  vdd D1  P1  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf2  vdd D2  P2  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA follower sinks: follower pole well above the diode loop's unity gain
+xms1  P1  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xms2  P2  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* D-to-P bypass: MOS capacitors carry P with D above the follower pole
+xcb1  P1  D1  P1  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb2  P2  D2  P2  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- wire estimates
+cw1   D1  vss 3f
+cw2   D2  vss 3f
+cw3   P1  vss 3f
+cw4   P2  vss 3f
+cw5   S   vss 5f
+.ends preamp

@@ -1,0 +1,63 @@
+* ============================================================================
+* shunt.spice : shunt trim pair with tail-current feedback
+* ============================================================================
+* Ms1/Ms2 pull trim current from the preamp drains into S. Their gates are
+* referred to S by the replica in the dac, so they stay well above threshold
+* and their currents do not move with the common mode. The sense copies
+* (one unit a side against four) feed a level-shifted PMOS diode at F, which
+* sits at the drains' voltage so the copies see the shunts' Vds. Its current
+* is mirrored 1:5 into the feedback sink on fbn (tied to S at the top), which
+* returns shunt plus sense current to the tail: the pair keeps I0 at every code.
+*
+* Node voltages (hand estimate):
+*   node      ss -40 C 1.62 V       ff 125 C 1.62 V
+*             CM 0.9    CM 1.1      CM 0.9    CM 1.1
+*   S         0.32      0.52        0.45      0.65
+*   G1,G2     S+0.78    S+0.78      S+0.62    S+0.62
+*   F         1.10      1.10        1.12      1.12
+*   PF        0.31      0.31        0.57      0.57
+*   N         0.66      0.66        0.55      0.55
+* ============================================================================
+.subckt shunt vdd vss D1 D2 S G1 G2 nb fbn
+
+* ---------------------------------------------------------------- shunts
+* four 0.5/2 units a side: ~4 uA a side at the code centre, Vov ~0.15 V,
+* gm_sh/gm1 ~0.19; p-well tied to S
+xms1a D1  G1  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms1b D1  G1  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms1c D1  G1  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms1d D1  G1  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2a D2  G2  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2b D2  G2  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2c D2  G2  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2d D2  G2  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- sense copies
+* one unit a side: Isense = (Ish1 + Ish2) / 4
+xmc1  F   G1  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc2  F   G2  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- sense diode
+* 1/8 of a preamp load at 1/8 of its current: F tracks D1, D2
+xmpf  F   PF  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff  vdd F   PF  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 uA follower sink
+xmfs  PF  nb  vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcbf  PF  F   PF  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- feedback mirror
+* PMOS copy 1:1 into an NMOS diode, then five equal sinks on fbn: 5 x Isense
+* = shunt current plus sense current. L=4 sinks keep fbn's CLM off the pair.
+xmpo  N   PF  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd  N   N   vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfb1 fbn N   vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfb2 fbn N   vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfb3 fbn N   vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfb4 fbn N   vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfb5 fbn N   vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---------------------------------------------------------------- wire estimates
+cw1   F   vss 3f
+cw2   PF  vss 2f
+cw3   N   vss 2f
+.ends shunt
