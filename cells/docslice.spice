@@ -1,0 +1,29 @@
+* ============================================================================
+* docslice.spice : top of the trimmed continuous-time comparator
+* ============================================================================
+* Instantiates the seven leaf blocks with the ports of the plan (architecture,
+* "Top-level ports"). The shunt cell's feedback sink fbn is tied to the tail
+* node S here: the summed shunt and sense current is returned to the tail,
+* so the pair keeps I0 at every code. The tail-feedback bench builds this
+* same netlist from the leaves with a loop probe between fbn and S.
+*
+* Ports:
+*   vdd vss      one supply, 1.62-1.98 V
+*   inp inn      inputs, CM 0.9-1.1 V
+*   vcm          common mode the test switches short the inputs to
+*   ibias        10 uA into the pin, the only current reference
+*   test         1: inputs shorted to vcm (bootstrapped switches)
+*   clk          tester clock: refreshes the test switches' bootstrap
+*   code6..code0 trim code, sign (code6) and magnitude, from hd buffers
+*   out          comparator output, 1 when v(inp) > v(inn)
+*   drvoff       1 in test mode: tells the tester to release its input drivers
+* ============================================================================
+.subckt docslice vdd vss inp inn vcm ibias test clk code6 code5 code4 code3 code2 code1 code0 out drvoff
+xbias  vdd vss ibias nb pb                                      bias
+xtsw   vdd vss inp inn vcm test clk drvoff                      testsw
+xpre   vdd vss inp inn nb D1 D2 P1 P2 S                         preamp
+xsh    vdd vss D1 D2 S G1 G2 nb S                               shunt
+xdac   vdd vss S nb pb code6 code5 code4 code3 code2 code1 code0 G1 G2 dac
+xs2    vdd vss P1 P2 nb o1                                      stage2
+xob    vdd vss o1 out                                           outbuf
+.ends docslice
