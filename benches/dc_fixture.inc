@@ -1,40 +1,9 @@
 * dc_fixture.inc : docslice with its sources, for the DC benches
-* Sources as the receiver presents them: inputs through 1 kOhm, the 10 uA bias
-* with 10 MOhm || 0.2 pF, the clock through 50 Ohm (held low at DC), the code
-* bits through hd buffers as the logic's outputs would drive them, and out
-* loaded by a flip-flop's D input. The deck sets .param cm and alters
-* vinp, vinn (inputs), vcmx (common mode) and vlvl (the code's level index).
+* The sources of benches/sources.inc, the top cell, and out loaded by a
+* flip-flop's D input. The deck sets .param cm and alters vinp, vinn
+* (inputs), vcmx (common mode), vlvl (the code's level index) and vkserv
+* (the offset servo).
 .include $ROOT/cells/docslice.spice
-vsup   vdd   0     {vdd}
-ibias  vdd   ibias dc 10u
-ribias ibias 0     10meg
-cibias ibias 0     0.2p
-vinp   inps  0     dc {cm}
-rinp   inps  inp   1k
-vinn   inns  0     dc {cm}
-rinn   inns  inn   1k
-vcmx   vcms  0     dc {cm}
-rvcm   vcms  vcm   1k
-vclk   clks  0     dc 0
-rclk   clks  clk   50
-vtest  test  0     dc 0
-* the code of level index v(lvl) = i (i >= 64: sign 0, magnitude i-64;
-* i < 64: sign 1, magnitude 63-i), bit by bit at 0 or vdd
-vlvl lvl 0 dc 64
-bmag mag 0 v = v(lvl) > 63.5 ? v(lvl) - 64 : 63 - v(lvl)
-bb6 b6 0 v = v(lvl) > 63.5 ? 0 : v(vdd)
-bb5 b5 0 v = v(vdd) * (floor(v(mag)/32 + 1e-6) - 2*floor(v(mag)/64 + 1e-6))
-bb4 b4 0 v = v(vdd) * (floor(v(mag)/16 + 1e-6) - 2*floor(v(mag)/32 + 1e-6))
-bb3 b3 0 v = v(vdd) * (floor(v(mag)/8 + 1e-6) - 2*floor(v(mag)/16 + 1e-6))
-bb2 b2 0 v = v(vdd) * (floor(v(mag)/4 + 1e-6) - 2*floor(v(mag)/8 + 1e-6))
-bb1 b1 0 v = v(vdd) * (floor(v(mag)/2 + 1e-6) - 2*floor(v(mag)/4 + 1e-6))
-bb0 b0 0 v = v(vdd) * (floor(v(mag) + 1e-6) - 2*floor(v(mag)/2 + 1e-6))
-xbf6 b6 0 0 vdd vdd c6 sky130_fd_sc_hd__buf_1
-xbf5 b5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
-xbf4 b4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
-xbf3 b3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
-xbf2 b2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
-xbf1 b1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
-xbf0 b0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
+.include $ROOT/benches/sources.inc
 xdut vdd 0 inp inn vcm ibias test clk c6 c5 c4 c3 c2 c1 c0 out drvoff docslice
 xff  clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1

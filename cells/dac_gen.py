@@ -13,7 +13,33 @@ import sys
 
 # ---------------------------------------------------------------- header
 HEADER = """\
-* (hand calculations to come)
+* Node voltages, hand estimate, with the op at the same crossing in brackets
+* (whole comparator with the DC fixture, codes 0, +0 and +63 of each sign):
+*   node               ss -40 C 1.62 V               ff 125 C 1.62 V
+*                      CM 0.9        CM 1.1          CM 0.9        CM 1.1
+*   S                  0.32 (0.32)   0.52 (0.51)     0.45 (0.44)   0.65 (0.63)
+*   Gr = top tap       1.18 (1.19)   1.38 (1.39)     1.16 (1.21)   1.36 (1.40)
+*   t127, bottom tap   1.03 (1.05)   1.23 (1.24)     1.04 (1.08)   1.24 (1.27)
+*   delta, mV          1.22 (1.16)   1.22 (1.17)     0.97 (1.00)   0.97 (1.00)
+*   Vsd Gr source      0.44 (0.43)   0.24 (0.23)     0.46 (0.41)   0.26 (0.22)
+*   Vov shunt at t127  0.07 (0.09)   0.07 (0.08)     0.17 (0.23)   0.17 (0.22)
+*   Vsg switch         1.03-1.18     1.23-1.38       1.04-1.16     1.24-1.36
+*   Vsg-|Vtp| at t127  0.08 (0.08)   0.28 (0.27)     0.54 (0.59)   0.74 (0.78)
+* Hand values: Gr - S = Vgs of Mr at 2 uA = 0.64 + 0.22 V (ss), 0.42 + 0.29 V
+* (ff); delta = I_R x (head + body) at the res corner and temperature, 2 uA x
+* 612 / 487 Ohm; switch gates at 0 V, |Vtp| 0.95 V (ss) and 0.5 V (ff) with
+* Vsb <= 0.15 V.
+* The Gr source stays in saturation at CM 1.1 V: Vsd 0.22-0.23 V against a
+* Vdsat of 0.11 (ss) and 0.15 V (ff), and its current falls 0.8 % (ss) and
+* 1.4 % (ff) from CM 0.9 to 1.1 V. The headroom plan's vdd - 0.25 V (1.37 V)
+* for Gr and 1.35 V for the top tap are missed there by 16-27 and 36-47 mV.
+* The source's Vdsat is that of every pb mirror, so the margin is taken in
+* Vsd instead.
+* The bottom shunt keeps 0.08 V of overdrive at ss -40 C (0.34-0.38 uA a
+* unit), so the shunts stay above threshold over the whole span.
+* Worst switch: t127 at ss -40 C, CM 0.9 V, 33 kOhm on; seven in series into
+* the 0.2 pF of G1 or G2. G1 - G2 settles to a quarter step in 0.41-0.47 us
+* after full-scale steps there (dacsettle bench).
 """
 
 # ---------------------------------------------------------------- sizes

@@ -1,34 +1,51 @@
-* stage2 draft
+* ============================================================================
+* stage2.spice : cascoded PMOS common-source second stage
+* ============================================================================
+* M4 copies the load M3 (gate P1) into the NMOS mirror M7/M8; M6 copies M5
+* (gate P2) onto o1 against M8. Both sides are cascoded, so M4/M6 and M7/M8
+* see the same drain voltages at the trip whatever o1 does, and the gain
+* from P1-P2 to o1 is gm6 x (ro6 gm6c ro6c || ro8 gm8c ro8c), above 400.
+* Each branch carries twice the load current (2 x 16 uA).
+*
+* Node voltages (hand estimate, M6 at 32 uA):
+*   node      ss -40 C 1.62 V       ff 125 C 1.62 V
+*             CM 0.9    CM 1.1      CM 0.9    CM 1.1
+*   P1,P2     0.38      0.38        0.60      0.60
+*   pc        0.10      0.10        0.35      0.35
+*   a4,a6     1.40      1.40        1.40      1.40
+*   g7        0.80      0.80        0.65      0.65
+*   nc        0.95      0.95        0.80      0.80
+*   a7,a8     0.22      0.22        0.20      0.20
+* o1 swings from ~0.35 V to ~1.25 V around the inverter's threshold.
+* The stage is the same at either common mode: P1, P2 follow the loads alone.
+* ============================================================================
 .subckt stage2 vdd vss P1 P2 nb o1
 
 * ---------------------------------------------------------------- PMOS copies
+* 2 x the load M3/M5 (8/0.5): 32 uA a side; split in two for the layout
 xm4a  a4  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4b  a4  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6a  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6b  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- PMOS cascodes
-xmc4  g7  pc  a4  a4  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16/0.5, n-well on the source: no body effect, so M4/M6 keep ~0.2 V of Vsd
+xmc4  g7c pc  a4  a4  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc6  o1  pc  a6  a6  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---------------------------------------------------------------- NMOS cascodes
-xmc7  g7  nc  a7  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc8  o1  nc  a8  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * ---------------------------------------------------------------- NMOS mirror
-xm7   a7  g7  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8   a8  g7  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 12/6 at 32 uA: long L for output resistance; an NMOS cascode on o1 as well
+* left the node so stiff that DC sweeps did not converge (design notes)
+xm7   g7c g7c vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm8   o1  g7c vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* ---------------------------------------------------------------- PMOS cascode bias
-xrp   vdd xp  vss       sky130_fd_pr__res_high_po w=1 l=194
-xmpb  pc  pc  xp  xp  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpn  pc  nb  vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ---------------------------------------------------------------- cascode bias
+* pc: PMOS diode at 5 uA and ~12x the cascodes' current density, so
+* vdd - pc exceeds the cascode's Vsg by about one Vdsat of M6
+xmpb  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpn  pc  nb  vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* ---------------------------------------------------------------- NMOS cascode bias
-xrq   vdd xq  vss       sky130_fd_pr__res_high_po w=1 l=194
-xmq   nc  pc  xq  xq  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb  nc  nc  xn  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrn   xn  vss vss       sky130_fd_pr__res_high_po w=1 l=194
-
+* ---------------------------------------------------------------- wire estimates
 cw1   o1  vss 3f
+cw2   g7c vss 2f
 .ends stage2

@@ -1,29 +1,13 @@
 `timescale 1ns/1ps
 // ============================================================================
-// function_cosim : d_cosim top of the function bench (bench side)
+// function_cosim : trim logic and tester as one d_cosim top
 // ============================================================================
-// docslice_ctrl (SETTLE = 20) and the tester of tb/function_tester.sv, which
-// drives the product's rst_n, test, start and sdi pins and reads sdo and done.
-// ngspice's Icarus shim maps d_cosim lists MSB first onto one input vector
-// and one output vector:
-//
-//   inputs  [clk comp]                                          = in_v[1:0]
-//   outputs [code6..code0 test sar6..sar0 ph2 ph1 ph0]          = out_v[17:0]
-//     out_v[17:11] code[6:0]  to the DAC (through dac_bridge and hd buffers)
-//     out_v[10]    test       to the test switches
-//     out_v[9:3]   sar_code   code shifted out on sdo after the search
-//     out_v[2:0]   phase      0 reset, 1 search, 2 captured, 3+k window k,
-//                             6 past the last window
-//
-//   iverilog -g2012 -o build/logic/function_cosim.vvp rtl/docslice_ctrl.sv \
-//            tb/function_tester.sv tb/function_cosim.sv
-//   .model mfun d_cosim simulation="ivlng"
-//   + sim_args=["$ROOT/build/logic/function_cosim.vvp"]
-//   afun [clk comp] [c6 c5 c4 c3 c2 c1 c0 test s6 s5 s4 s3 s2 s1 s0 p2 p1 p0] mfun
-// ============================================================================
+// The Icarus shim maps the d_cosim lists onto the ports in order, MSB first:
+//   inputs  [clk comp]
+//   outputs [code6 .. code0 test sar6 .. sar0 phase2 phase1 phase0]
 module function_cosim (
-  input  logic [1:0]  in_v,               // {clk, comp}
-  output logic [17:0] out_v               // {code[6:0], test, sar_code[6:0], phase[2:0]}
+  input  wire [1:0]  in_v,
+  output wire [17:0] out_v
 );
 
   logic       clk, comp;

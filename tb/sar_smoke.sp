@@ -1,18 +1,11 @@
 docslice_ctrl smoke test: SAR search in d_cosim against an ideal comparator
 * ============================================================================
-* Plain ngspice deck (not a sign-off bench), run from the project's root
-* after `make logic`:  ngspice -b tb/sar_smoke.sp   (or `make smoke`)
-*
-* docslice_ctrl_cosim runs in d_cosim (Icarus). The ideal comparator gives
-* comp = 1 when the level index of code is above a planted level, so each
-* search must end at the planted level: 37 for the first search, 100 for the
-* second. Then a code (level 5) is shifted in on sdi and loaded by a start
-* with test = 0. Prints `smoke: PASS` or `smoke: FAIL ...`.
-*
-* Timeline (clk 10 MHz, rising at n x 100 ns): rst_n low to 0.45 us; start
-* edges at 1.05 us and 20.05 us (test = 1, search 140 clocks = 14 us);
-* planted level 37 until 17 us, then 100; test = 0 from 36 us; sdi carries
-* 1111010 for the rising edges at 38.0 .. 38.6 us, start rises before 38.7 us.
+* sar_smoke.sp : trim logic in d_cosim against an ideal comparator
+* ============================================================================
+* Run from the project root after `make logic` (or `make smoke`). The ideal
+* comparator gives comp = 1 above a planted level: 37 for the first search,
+* 100 for the second. Level 5 is then shifted in on sdi and loaded. Clock
+* 10 MHz, rising at n x 100 ns; inputs change between the rising edges.
 * ============================================================================
 .param vdd=1.8
 
@@ -25,14 +18,14 @@ vtest  test_a  0 pwl(0 {vdd} 36u {vdd} 36.001u 0)
 vstart start_a 0 pwl(0 0 1.05u 0 1.051u {vdd} 1.25u {vdd} 1.251u 0
 +                    20.05u 0 20.051u {vdd} 20.25u {vdd} 20.251u 0
 +                    38.65u 0 38.651u {vdd} 38.85u {vdd} 38.851u 0)
-* sdi: 1 1 1 1 0 1 0 on the edges 38.0 .. 38.6 us, changed at the falling edges
+* sm(5) = 1111010 on the edges 38.0 .. 38.6 us
 vsdi   sdi_a   0 pwl(0 0 37.95u 0 37.951u {vdd} 38.35u {vdd} 38.351u 0
 +                    38.45u 0 38.451u {vdd} 38.55u {vdd} 38.551u 0)
 vplant plant   0 pwl(0 37 17u 37 17.001u 100)
 
 * ---------------------------------------------------------------- bridges
 ain  [clk_a rst_a test_a start_a sdi_a cmp_a] [clk rst_n test start sdi comp] abr
-.model abr adc_bridge in_low={vdd/2-0.1} in_high={vdd/2+0.1}
+.model abr adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
 aout [c6 c5 c4 c3 c2 c1 c0 sdo done] [a6 a5 a4 a3 a2 a1 a0 sdo_a done_a] dbr
@@ -41,10 +34,11 @@ aout [c6 c5 c4 c3 c2 c1 c0 sdo done] [a6 a5 a4 a3 a2 a1 a0 sdo_a done_a] dbr
 
 * ---------------------------------------------------------------- logic
 actrl [clk rst_n test start sdi comp] [c6 c5 c4 c3 c2 c1 c0 sdo done] mctrl
-.model mctrl d_cosim simulation="ivlng" sim_args=["build/logic/docslice_ctrl_cosim.vvp"]
+.model mctrl d_cosim simulation="ivlng" delay=10p
++ sim_args=["build/logic/docslice_ctrl_cosim.vvp"]
 
 * ---------------------------------------------------------------- ideal comparator
-* level index of the code: sign set -> 63 - m, clear -> 64 + m
+* level of the code: sign set -> 63 - m, clear -> 64 + m
 bmag mag 0 v = 32*(v(a5) > {vdd/2}) + 16*(v(a4) > {vdd/2}) + 8*(v(a3) > {vdd/2})
 +            + 4*(v(a2) > {vdd/2}) + 2*(v(a1) > {vdd/2}) + (v(a0) > {vdd/2})
 bidx idx 0 v = (v(a6) > {vdd/2}) ? (63 - v(mag)) : (64 + v(mag))
@@ -63,10 +57,30 @@ meas tran lvl3  find v(idx)    at=40u
 let ok1 = abs(lvl1 - 37) lt 0.5 and done1 gt 0.9
 let ok2 = abs(lvl2 - 100) lt 0.5 and done2 gt 0.9
 let ok3 = abs(lvl3 - 5) lt 0.5
-if ok1 and ok2 and ok3
+
+* shift-out after the first search: done rises at 15.1 us, sdo MSB first
+* between the rising edges; sm(37) = 1011010
+let want = 0*vector(7)
+let want[0] = 1
+let want[2] = 1
+let want[3] = 1
+let want[5] = 1
+let got = vector(7)
+set k = 0
+while $k < 7
+  let t = 15.15e-6 + $k*100e-9
+  set at = "$&t"
+  meas tran sbit find v(sdo_a) at=$at
+  let got[$k] = sbit gt 0.9
+  let t = $k + 1
+  set k = "$&t"
+end
+let ok4 = vecmax(abs(got - want)) lt 0.5
+
+if ok1 and ok2 and ok3 and ok4
   echo "smoke: PASS"
 else
-  echo "smoke: FAIL level $&lvl1 (want 37, done $&done1), $&lvl2 (want 100, done $&done2), loaded $&lvl3 (want 5)"
+  echo smoke: FAIL levels $&lvl1 $&lvl2 want 37 100, done $&done1 $&done2, loaded $&lvl3 want 5, sdo $&got
 end
 quit
 .endc

@@ -1,0 +1,73 @@
+* ============================================================================
+* testsw.spice : bootstrapped test switches from inp, inn to vcm
+* ============================================================================
+* Plain transmission gates are open near 1 V at ss -40 C 1.62 V, so each
+* input is shorted to vcm by an NMOS switch whose gate gs is pumped to
+* vcm + vdd. A cross-coupled doubler on vcm, clocked by the tester clock while
+* test = 1, keeps gs there; with test = 0 the clocks stop and gs is pulled
+* back to vcm, so the switches sit at Vgs = 0. Every oxide sees at most vdd:
+* the switch, doubler NMOS and pull-down p-wells sit on vcm, the PMOS
+* transfer wells on gs, and the pull-down is cascoded by a device at vdd.
+* drvoff (= test, buffered) tells the tester to release its input drivers
+* while the inputs are shorted.
+*
+* Node voltages (hand estimate, test = 1, clock running):
+*   node      ss -40 C 1.62 V       ff 125 C 1.62 V
+*             CM 0.9    CM 1.1      CM 0.9    CM 1.1
+*   ta,tb     0.9/2.5   1.1/2.7     0.9/2.5   1.1/2.7
+*   gs        2.45      2.65        2.40      2.60
+*   Vgs sw    1.55      1.55        1.50      1.50
+* R_on of one switch ~0.6 kOhm at ss -40 C (limit 5 kOhm). test = 0: gs = vcm.
+* ============================================================================
+.subckt testsw vdd vss inp inn vcm test clk drvoff
+
+* ---------------------------------------------------------------- switches
+* 2/0.15, p-well on vcm: no body effect, ~0.3 kOhm at Vgs = 1.5 V
+xswp  inp gs  vcm vcm sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn  inn gs  vcm vcm sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- clock gating
+* nand(clk, test) -> phb, then ph = not phb: both pump phases low while test = 0
+xg1   phb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2   phb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg3   phb clk x1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg4   x1  test vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg5   ph  phb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg6   ph  phb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the other phase: nor(clk, testb) = not clk while test = 1
+xg7   testb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg8   testb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xg9   x2  clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg10  qh  testb x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg11  qh  clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xg12  qh  testb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- doubler
+* pump capacitors: nfet 4/4 (~0.13 pF), gate on the top plate, p-well and
+* diffusion on the phase; the oxide holds vcm in both phases
+xca   ph  ta  ph  ph  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb   qh  tb  qh  qh  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled chargers from vcm, p-wells on vcm
+xna   ta  tb  vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb   tb  ta  vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* transfer PMOS: the high top plate drives gs, n-wells on gs
+xpa   gs  tb  ta  gs  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb   gs  ta  tb  gs  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- release
+* test = 0: gs to vcm through a cascode at vdd, which keeps every gate-drain
+* oxide within vdd while gs is pumped
+xpd1  gs  vdd x3  vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2  x3  testb vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- driver release
+xd1   drvb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2   drvb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd3   drvoff drvb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4   drvoff drvb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- wire estimates
+cw1   gs  vss 3f
+cw2   ta  vss 2f
+cw3   tb  vss 2f
+.ends testsw
