@@ -17,8 +17,8 @@ cells/dac.spice: cells/dac_gen.py
 include logic.mk
 
 # ---------------------------------------------------------------- tests
-test:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+test: logic
+	$(PYTHON) tests/run_tests.py
 
 clean:
 	rm -rf build

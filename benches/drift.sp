@@ -53,11 +53,12 @@ option temp = -40
 op
 let oc = 1000*(v(inp) - v(inn))
 echo offset_ends_mv = $&oc
+set offc = "$&oc"
 destroy all
 option temp = 125
 op
 let oh = 1000*(v(inp) - v(inn))
 echo offset_ends_mv = $&oh
-echo dbg drift from 27 C: cold $&oc hot $&oh against $off27
+echo dbg drift from 27 C: cold $offc hot $&oh against $off27
 .endc
 .end

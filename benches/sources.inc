@@ -15,9 +15,13 @@ vinn   inna  0     dc {cm}
 esvn   inns  inna  sv 0 -0.5
 rinn   inns  inn   1k
 * offset servo, off unless a bench sets vkserv: the differential sv follows
-* out, so with vkserv at 1 V/V the DC solution sits at the trip point
+* the second stage's output (o1s, a copy of o1 made by the includer), so
+* with vkserv at 1 V/V the DC solution sits where o1 is within a few tens of
+* mV of mid-supply, the inverter's threshold. Servoing o1 rather than out
+* keeps the loop gain near 1e4: through the inverter and the buffer it is
+* ~1e7, and each DC point fell back on gmin stepping.
 vkserv kserv 0     dc 0
-bsv    sv    0     v = v(kserv) * (v(vdd)/2 - v(out))
+bsv    sv    0     v = v(kserv) * (v(o1s) - v(vdd)/2)
 vcmx   vcms  0     dc {cm}
 rvcm   vcms  vcm   1k
 vclk   clks  0     dc 0

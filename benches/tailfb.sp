@@ -16,6 +16,7 @@ xdac  vdd 0 S nb pb c6 c5 c4 c3 c2 c1 c0 G1 G2 dac
 xs2   vdd 0 P1 P2 nb o1 stage2
 xob   vdd 0 o1 out outbuf
 xff   clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+eo1s  o1s 0 o1 0 1
 
 * probe
 vz    S   fb  dc 0 ac 0
@@ -44,12 +45,12 @@ foreach lvl 64 127 0
   alter @vz[acmag] = 1
   alter @iz[acmag] = 0
   ac dec 20 1k 10g
-  wrdata tian_v$lvl.txt v(S) v(fb) i(vz)
+  wrdata tian_v$lvl v(S) v(fb) i(vz)
   destroy all
   alter @vz[acmag] = 0
   alter @iz[acmag] = 1
   ac dec 20 1k 10g
-  wrdata tian_i$lvl.txt v(S) v(fb) i(vz)
+  wrdata tian_i$lvl v(S) v(fb) i(vz)
   destroy all
   echo dbg level $lvl trip $dv
 end

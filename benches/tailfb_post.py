@@ -2,7 +2,7 @@
 # ============================================================================
 # tailfb_post.py : peak tail-feedback loop gain from benches/tailfb.sp
 # ============================================================================
-"""For each level L the deck writes tian_vL.txt and tian_iL.txt (v(S), v(fb),
+"""For each level L the deck writes tian_vL and tian_iL (v(S), v(fb),
 i(vz): S is the loop's input side, fb its output side). Prints
 loop_gain_db = peak of 20 log10 abs(T) over frequency, one line per level.
 """
@@ -17,8 +17,8 @@ LEVELS = (64, 127, 0)
 
 def main(folder):
     for level in LEVELS:
-        vrun = tian.read_run(os.path.join(folder, "tian_v%d.txt" % level))
-        irun = tian.read_run(os.path.join(folder, "tian_i%d.txt" % level))
+        vrun = tian.read_run(os.path.join(folder, "tian_v%d" % level))
+        irun = tian.read_run(os.path.join(folder, "tian_i%d" % level))
         freq, gain = tian.loop_gain(vrun, irun)
         k = max(range(len(gain)), key=lambda j: abs(gain[j]))
         print("dbg level %d peak at %.4g Hz" % (level, freq[k]))

@@ -61,7 +61,10 @@ def peak_db(gain):
 
 def phase_margin(freq, gain):
     """Frequency of the first fall of abs(T) through 1, and 180 deg plus
-    the phase of T there, unwrapped from the lowest frequency.
+    the phase of T there, read as on a Bode plot: the phase is followed
+    from the lowest frequency to interpolate, then wrapped into
+    (-180, 180] deg, so a phase that has risen through 180 deg on the way
+    (an opened loop that is itself regenerative) reads as its lag.
 
     Returns (None, 180.0) when abs(T) stays below 1. Raises ValueError when
     T is not a negative-feedback loop at the lowest frequency.
@@ -87,5 +90,6 @@ def phase_margin(freq, gain):
             x = a / (a - b)
             f = math.exp(math.log(freq[k - 1]) + x * (math.log(freq[k]) - math.log(freq[k - 1])))
             p = phase[k - 1] + x * (phase[k] - phase[k - 1])
+            p = math.atan2(math.sin(p), math.cos(p))
             return f, 180.0 + math.degrees(p)
     raise ValueError("abs(T) does not fall through 1 below %.3g Hz" % freq[-1])

@@ -1,5 +1,5 @@
 trim bench: offset at each of the 128 levels of the trim code
-* DC at CM 1.0 V. The offset servo of the fixture closes a loop from out back
+* DC at CM 1.0 V. The offset servo of the fixture closes a loop from o1 back
 * to the differential input (1 V/V), so each DC point sits at the trip point
 * and v(inp) - v(inn) is the offset there. One sweep of the level index
 * i = 0..127 (i >= 64: sign 0, magnitude i-64; i < 64: sign 1, magnitude
@@ -8,23 +8,20 @@ trim bench: offset at each of the 128 levels of the trim code
 * centre of the code is the mean of the offsets at +0 and -0 (i = 64, 63).
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
-.save v(inp) v(inn) v(out) v(vdd)
+.save v(inp) v(inn) v(o1s) v(vdd)
 
 .control
 alter vkserv dc = 1
 dc vlvl 0 127 1
 let off = 1000*(v(inp) - v(inn))
-let outv = v(out)
+let outv = v(o1s)
 let vd = v(vdd)
 
-* ---- servo check: out held inside its transition at every level
+* ---- servo check: o1 held within 0.1 V of mid-supply at every level
 let nbad = 0
 let k = 0
 while k < 128
-  if outv[k] lt 0.1*vd[k]
-    let nbad = nbad + 1
-  end
-  if outv[k] gt 0.9*vd[k]
+  if abs(outv[k] - vd[k]/2) gt 0.1
     let nbad = nbad + 1
   end
   let k = k + 1

@@ -45,9 +45,10 @@ xmf2  vdd D2  P2  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 * 10 uA follower sinks: follower pole well above the diode loop's unity gain
 xms1  P1  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xms2  P2  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* D-to-P bypass: MOS capacitors carry P with D above the follower pole
-xcb1  P1  D1  P1  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcb2  P2  D2  P2  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* D-to-P bypass: MOS capacitors (~0.27 pF) carry P with D above the follower
+* pole; 2/2 left the loop at 41 deg of phase margin, 8/4 gives ~70 deg
+xcb1  P1  D1  P1  vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb2  P2  D2  P2  vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- wire estimates
 cw1   D1  vss 3f

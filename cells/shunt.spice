@@ -40,10 +40,13 @@ xmc2  F   G2  S   S   sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.5
 * ---------------------------------------------------------------- sense diode
 * 1/8 of a preamp load at 1/8 of its current: F tracks D1, D2
 xmpf  F   PF  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmff  vdd F   PF  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/0.5 follower: a 1/0.5 one set F 0.1-0.2 V above D, leaving xmpf near
+* triode and the fed-back current 1.6x too large at 125 C (design notes)
+xmff  vdd F   PF  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 5 uA follower sink
 xmfs  PF  nb  vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcbf  PF  F   PF  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* F-to-PF bypass ~68 fF, for the sense loop's phase margin
+xcbf  PF  F   PF  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- feedback mirror
 * PMOS copy 1:1 into an NMOS diode, then five equal sinks on fbn: 5 x Isense

@@ -33,17 +33,24 @@ xm6b  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xmc4  g7c pc  a4  a4  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmc6  o1  pc  a6  a6  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---------------------------------------------------------------- NMOS mirror
-* 12/6 at 32 uA: long L for output resistance; an NMOS cascode on o1 as well
-* left the node so stiff that DC sweeps did not converge (design notes)
-xm7   g7c g7c vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm8   o1  g7c vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ---------------------------------------------------------------- NMOS wide-swing mirror
+* M7/M8 8/1 at 32 uA: small gate area keeps the g7c pole high (delay);
+* cascodes 4/0.5 give the gain and keep the o1 drain capacitance small
+xm7   a7  g7c vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8   a8  g7c vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc7  g7c nc  a7  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc8  o1  nc  a8  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- cascode bias
 * pc: PMOS diode at 5 uA and ~12x the cascodes' current density, so
 * vdd - pc exceeds the cascode's Vsg by about one Vdsat of M6
 xmpb  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpn  pc  nb  vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* nc: NMOS diode at 5 uA (a copy of the pc diode's current), ~6x the
+* cascodes' density: a7, a8 sit ~0.2 V up
+xmnb  nc  nc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnp  nc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- wire estimates
 cw1   o1  vss 3f

@@ -32,7 +32,7 @@ def write_runs(folder, level, freqs, gm, yi, yo, reverse=False):
     if reverse:
         rows_v.reverse()
         rows_i.reverse()
-    for name, rows in (("tian_v%d.txt" % level, rows_v), ("tian_i%d.txt" % level, rows_i)):
+    for name, rows in (("tian_v%d" % level, rows_v), ("tian_i%d" % level, rows_i)):
         with open(os.path.join(folder, name), "w") as out:
             for f, x, y, z in rows:
                 out.write(" ".join("%.12e" % c for c in (f, x.real, x.imag, f, y.real, y.imag,
@@ -49,7 +49,7 @@ class TianTests(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             write_runs(d, 64, FREQS, lambda f: 1e-3 + 0j, lambda f: 1e-3 + 0j, lambda f: 1e-3 + 0j)
             f, t = tian.loop_gain(*[tian.read_run(os.path.join(d, n))
-                                          for n in ("tian_v64.txt", "tian_i64.txt")])
+                                          for n in ("tian_v64", "tian_i64")])
             self.assertAlmostEqual(tian.peak_db(t), 20 * math.log10(0.5), places=6)
             self.assertAlmostEqual(t[0].real, 0.5, places=9)
 
@@ -61,7 +61,7 @@ class TianTests(unittest.TestCase):
             with tempfile.TemporaryDirectory() as d:
                 write_runs(d, 0, FREQS, gm, lambda f: 1e-3 + 0j, lambda f: 1e-3 + 0j, reverse)
                 f, t = tian.loop_gain(*[tian.read_run(os.path.join(d, n))
-                                              for n in ("tian_v0.txt", "tian_i0.txt")])
+                                              for n in ("tian_v0", "tian_i0")])
                 self.assertAlmostEqual(tian.peak_db(t), 20 * math.log10(0.5), delta=0.01)
                 self.assertLess(20 * math.log10(abs(t[0])), -24)      # 1 kHz: T = 0.05
 
@@ -82,6 +82,18 @@ class TianTests(unittest.TestCase):
             self.assertAlmostEqual(fc / lo, 1, delta=0.01)
             self.assertAlmostEqual(pm, want, delta=0.3)
             self.assertTrue(pm_min < pm < pm_max)
+
+    def test_phase_margin_read_after_phase_rise(self):
+        # phase rises through 180 deg at high gain, then falls to a lag of 120 deg
+        freqs = [10 ** (3 + k / 20) for k in range(101)]
+        gain = []
+        for f in freqs:
+            mag = 30 if f < 1e6 else 30 * (1e6 / f)
+            ph = min(300.0, 300.0 * math.log10(f / 1e3) / 2) if f < 1e5 else 240.0
+            gain.append(mag * complex(math.cos(math.radians(ph)), math.sin(math.radians(ph))))
+        fc, pm = tian.phase_margin(freqs, gain)
+        self.assertAlmostEqual(fc / 3e7, 1, delta=0.02)
+        self.assertAlmostEqual(pm, 60.0, delta=0.5)
 
     def test_phase_margin_positive_feedback_fails(self):
         freqs = [10 ** (2 + k / 10) for k in range(50)]
