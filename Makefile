@@ -3,7 +3,7 @@
 # ============================================================================
 PYTHON ?= python3
 
-.PHONY: all cells logic test clean
+.PHONY: all cells logic test trim clean
 
 all: cells logic
 
@@ -15,6 +15,12 @@ cells/dac.spice: cells/dac_gen.py
 
 # ---------------------------------------------------------------- logic
 include logic.mk
+
+# ---------------------------------------------------------------- main job
+# mismatch samples at the typical corner, trimmed at 27 C by the search's rule
+trim: all
+	signoff sim signoff/docslice.toml drift --corner tt
+	@grep -h '^trim:' build/signoff/docslice.sim.drift/spec/drift/*/run.log
 
 # ---------------------------------------------------------------- tests
 test: logic

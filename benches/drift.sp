@@ -23,6 +23,7 @@ dc vlvl 63 64 1
 let off = 1000*(v(inp) - v(inn))
 let ou = (off[0] + off[1])/2
 echo offset_untrimmed_mv = $&ou
+set offu = "$&ou"
 destroy all
 
 * ---- successive approximation at 27 C, servo off
@@ -39,7 +40,13 @@ foreach bit 64 32 16 8 4 2 1
   end
   destroy all
 end
-echo dbg sar level $lvl
+if $lvl ge 64
+  let t = $lvl - 64
+  set code = "+$&t"
+else
+  let t = 63 - $lvl
+  set code = "-$&t"
+end
 
 * ---- offset at the trimmed level: 27 C, then the two ends
 alter vkserv dc = 1
@@ -47,7 +54,7 @@ alter vlvl dc = $lvl
 op
 let o27 = 1000*(v(inp) - v(inn))
 set off27 = "$&o27"
-echo dbg offset at 27 C $off27 mV
+echo trim: level $lvl code $code offset untrimmed $offu mV, trimmed $off27 mV at 27 C
 destroy all
 option temp = -40
 op

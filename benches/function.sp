@@ -109,9 +109,11 @@ echo dbg sar_level $c
 
 * ---------------------------------------------------------------- windows
 * Each ramp's output is forced low before it and high after it (the other
-* way for the down ramp), so the crossing always exists; a missed trip then
-* lands on the ramp's end and shows in the end checks.
+* way for the down ramp), so the crossing always exists. A trip outside the
+* ramp then lands on its end, fails the end checks and leaves the offset
+* unknown: the code error is then given as 127.
 let off = vector(3)
+let clipped = 0
 set k = 0
 while $k < 3
   let t = 20e-6 + 25e-6*$k
@@ -140,6 +142,7 @@ while $k < 3
   let bad = (out_low1 gt vh) + (out_high lt vh) + (out_low2 gt vh)
   if bad > 0
     let wrong = wrong + bad
+    let clipped = clipped + 1
     echo dbg window $k wrong out at the ramp ends $&out_low1 $&out_high $&out_low2
   end
 
@@ -186,6 +189,9 @@ if abs(op) < abs(oc) and abs(op) <= abs(om)
   if op*oc > 0 and step > 0
     let best = $c + 1 + floor(op/step + 0.5)
   end
+  if step le 0
+    echo dbg trim step reversed above the sar level
+  end
 end
 if abs(om) < abs(oc) and abs(om) < abs(op)
   let best = $c - 1
@@ -193,9 +199,15 @@ if abs(om) < abs(oc) and abs(om) < abs(op)
   if om*oc > 0 and step > 0
     let best = $c - 1 - floor(-om/step + 0.5)
   end
+  if step le 0
+    echo dbg trim step reversed below the sar level
+  end
 end
 let best = (best lt 0)*0 + (best gt 127)*127 + (best ge 0)*(best le 127)*best
 let err = abs(best - $c)
+if clipped > 0
+  let err = 127
+end
 echo dbg optimum_level $&best offsets_mv $&om $&oc $&op
 echo code_error_lsb = $&err
 echo offset_trimmed_mv = $&oc

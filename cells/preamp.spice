@@ -7,15 +7,16 @@
 * need. The pair and the tail sink carry I0 = 24 uA plus the replica's 2 uA;
 * the shunt cell returns its own current to S through its feedback sink.
 *
-* Node voltages (hand estimate from the device figures of the kit notes):
+* Node voltages (op of the whole comparator at its trip, code +0):
 *   node      ss -40 C 1.62 V       ff 125 C 1.62 V
 *             CM 0.9    CM 1.1      CM 0.9    CM 1.1
-*   S         0.32      0.52        0.45      0.65
-*   P1,P2     0.31      0.31        0.57      0.57
-*   D1,D2     1.10      1.10        1.12      1.12
-*   Vsd M3    0.52      0.52        0.50      0.50
-*   Vds pair  0.78      0.58        0.67      0.47
-* The tail sink keeps Vds >= 0.3 V against a 0.1 V Vdsat at the worst case.
+*   S         0.32      0.51        0.45      0.64
+*   P1,P2     0.37      0.37        0.64      0.64
+*   D1,D2     1.20      1.20        1.40      1.40
+*   Vsd M3    0.43      0.43        0.22      0.22
+*   Vds pair  0.88      0.68        0.95      0.76
+* The tail sink keeps Vds >= 0.32 V against a 0.1 V Vdsat. M3/M5 keep only
+* 0.22 V at ff 125 C 1.62 V, under the plan's 0.3 V (design notes).
 * ============================================================================
 .subckt preamp vdd vss inp inn nb D1 D2 P1 P2 S
 

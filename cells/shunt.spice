@@ -9,14 +9,14 @@
 * is mirrored 1:5 into the feedback sink on fbn (tied to S at the top), which
 * returns shunt plus sense current to the tail: the pair keeps I0 at every code.
 *
-* Node voltages (hand estimate):
+* Node voltages (op of the whole comparator at its trip, code +0):
 *   node      ss -40 C 1.62 V       ff 125 C 1.62 V
 *             CM 0.9    CM 1.1      CM 0.9    CM 1.1
-*   S         0.32      0.52        0.45      0.65
-*   G1,G2     S+0.78    S+0.78      S+0.62    S+0.62
-*   F         1.10      1.10        1.12      1.12
-*   PF        0.31      0.31        0.57      0.57
-*   N         0.66      0.66        0.55      0.55
+*   S         0.32      0.51        0.45      0.64
+*   G1,G2     1.12      1.31        1.15      1.34
+*   F         1.22      1.23        1.41      1.41
+*   PF        0.42      0.43        0.69      0.69
+*   N         0.69      0.69        0.60      0.59
 * ============================================================================
 .subckt shunt vdd vss D1 D2 S G1 G2 nb fbn
 

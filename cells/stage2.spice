@@ -7,17 +7,17 @@
 * from P1-P2 to o1 is gm6 x (ro6 gm6c ro6c || ro8 gm8c ro8c), above 400.
 * Each branch carries twice the load current (2 x 16 uA).
 *
-* Node voltages (hand estimate, M6 at 32 uA):
-*   node      ss -40 C 1.62 V       ff 125 C 1.62 V
-*             CM 0.9    CM 1.1      CM 0.9    CM 1.1
-*   P1,P2     0.38      0.38        0.60      0.60
-*   pc        0.10      0.10        0.35      0.35
-*   a4,a6     1.40      1.40        1.40      1.40
-*   g7        0.80      0.80        0.65      0.65
-*   nc        0.95      0.95        0.80      0.80
-*   a7,a8     0.22      0.22        0.20      0.20
-* o1 swings from ~0.35 V to ~1.25 V around the inverter's threshold.
-* The stage is the same at either common mode: P1, P2 follow the loads alone.
+* Node voltages (op of the whole comparator at its trip, code +0; the
+* stage is the same at either common mode, P1 and P2 follow the loads):
+*   node      ss -40 C 1.62 V   ff 125 C 1.62 V
+*   P1,P2     0.37              0.64
+*   pc        0.11              0.32
+*   a4,a6     1.36              1.30
+*   g7c       0.79              0.73
+*   nc        1.21              1.21
+*   a7,a8     0.31              0.37
+*   o1        0.81              0.81
+* o1 swings from ~0.45 V to ~1.25 V around the inverter's threshold.
 * ============================================================================
 .subckt stage2 vdd vss P1 P2 nb o1
 
@@ -47,9 +47,11 @@ xmc8  o1  nc  a8  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xmpb  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpn  pc  nb  vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* nc: NMOS diode at 5 uA (a copy of the pc diode's current), ~6x the
-* cascodes' density: a7, a8 sit ~0.2 V up
-xmnb  nc  nc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* nc: NMOS diode at 5 uA (a copy of the pc diode's current), ~12x the
+* cascodes' density: a7, a8 sit ~0.3 V up. At L=2 they sat at 0.18 V at
+* ff 125 C, M8 went into triode and the gain fell to 310
+
+xmnb  nc  nc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnp  nc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- wire estimates
