@@ -30,9 +30,9 @@ xm2a  D2  inn S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 xm2b  D2  inn S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- tail
-* 26 uA (I0 24 + replica 2): L=4 keeps channel-length modulation out of the
-* pair current when S moves 0.2 V over the common-mode range
-xmt   S   nb  vss vss sky130_fd_pr__nfet_01v8 w=78 l=4 ad=22.6 as=22.6 pd=156.58 ps=156.58
+* 26 uA (I0 24 + replica 2). L=8: with L=4 the pair current rose 5 % as S
+* moved 0.2 V over the common-mode range, and the CM shift at ss was 1.59 mV
+xmt   S   nb  vss vss sky130_fd_pr__nfet_01v8 w=156 l=8 ad=45.24 as=45.24 pd=312.58 ps=312.58
 
 * ---------------------------------------------------------------- loads
 * 8/0.5 at 16 uA: Vsg ~1.2 V; short L keeps the P-node capacitance low

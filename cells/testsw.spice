@@ -11,7 +11,9 @@
 * drvoff (= test, buffered) tells the tester to release its input drivers
 * while the inputs are shorted.
 *
-* Node voltages (hand estimate, test = 1, clock running):
+* Node voltages (hand estimate, test = 1, clock running; the testsw bench
+* gives gs - vcm = 1.52 V at ss -40 C 1.62 V, dipping to 1.34 V while the
+* pump starts, and 1.80 V at ff 125 C 1.98 V):
 *   node      ss -40 C 1.62 V       ff 125 C 1.62 V
 *             CM 0.9    CM 1.1      CM 0.9    CM 1.1
 *   ta,tb     0.9/2.5   1.1/2.7     0.9/2.5   1.1/2.7

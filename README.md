@@ -32,7 +32,41 @@ The string, muxes and sign swap of the dac are regular and are typed out by
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives each row of the specification's locked limits with its worst
+figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
+ff 1.98 V 125 C, res and cap low) and the mismatch samples that the row
+names. Every figure is from the schematic (kind models), in the `signoff run
+signoff/docslice.toml` of this revision; no layout is drawn yet. The rows
+that are not met are listed, with their reasons, in `signoff/pending`.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| code error of the search, tt, 4 samples | <= 1 LSB | 1 | tt | met |
+| code error of the search, every corner | <= 1 LSB | 1 | tt, ss, ff | met at tt and ss; one ff run voided by the Icarus shim (pending) |
+| wrong decisions, every corner | 0 | 0 | tt, ss, ff | as above |
+| offset after trim, 27 C, tt | +-0.5 mV | 0.29 mV | tt sample 4 | met |
+| untrimmed offset sigma (reported) | none | 4.36 mV | tt, 10 samples | reported |
+| trim reach up / down | >= 20 mV | 25.9 / 25.9 mV | ss | met |
+| steps of the wrong sign | 0 | 0 | all | met |
+| trim step | 0.3 to 0.9 mV | 0.405 to 0.439 mV | ss, tt | met |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | -2.54 mV | ff sample 6 | missed |
+| offset shift, CM 0.9 to 1.1 V, full scale | <= 1.5 mV | 1.59 mV | ss | missed |
+| delay, 10 mV overdrive after 100 mV | <= 10 ns | 5.54 ns | tt | met (stretch 5 ns missed) |
+| supply current, full-scale code, tt | <= 220 uA | 158 uA | tt | met |
+| tail-feedback loop gain, peak | <= -6 dB | -23.5 dB | ff | met |
+| model against transistors | +-0.3 mV | | | model not built |
+| logic bench, reset test, flow | | | | not built |
+
+The project's own rows from the design review:
+
+| row | limit | worst | state |
+|---|---|---|---|
+| DR1 residual input difference in test mode | <= 0.2 mV | 0.009 mV | met |
+| DR2 phase margin of the level-shifted loops | >= 60 deg | 66.5 deg (ss) | met |
+| DR2 extra output transitions per step | 0 | 0 | met |
+| DR5 trim step over temperature | +-5 % | +7.3 % (ss) | missed |
+| DR6 stage-2 gain | >= 400 | 1331 (ff) | met |
+| DR7 DAC settling at ss, CM 0.9 V | <= 1000 ns | 468 ns | met |
 
 ## 3. Use
 

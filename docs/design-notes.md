@@ -39,4 +39,42 @@ tt) and the sense PMOS had 0.13-0.28 V across it. The fed-back current was
 then 1.14x the intended one at 27 C and 1.59x at 125 C, which held the
 pair's gm up while the shunts' fell. The follower is now 4/0.5.
 
+### 1.5 Offset shift over the common mode at ss (cm_shift, limit 1.5 mV)
+From CM 0.9 to 1.1 V at ss -40 C both full-scale offsets moved towards
+zero by the same amount, so the centre stayed and the trim gain fell (5.9 %
+at ss, 3.6 % at tt, 2.4 % at ff). An op at code +63 at both common modes
+split the fall in two. The pair's current rose 5 % (gm1 +4.6 %) as S rose
+0.2 V, from the length modulation of the tail sink. The shunts' differential
+current fell 3.3 %: the replica takes the Gr source's current less the
+string's, so the source's 0.8 % fall and the string sink's 1.2 % rise made
+2.6 % less replica current, and the shunt gates fell 3.3 mV against S.
+
+| attempt | change | cm shift at ss |
+|---|---|---|
+| 1 | as first built (tail 78/4, Gr source 24/4, string sink 6/4) | 1.59 mV |
+| 2 | Gr source 48/8 and string sink 12/8 | 1.76 mV, reverted |
+| 3 | tail sink 156/8 | 1.17 mV, kept |
+
 ## 2. Limits still missed
+
+### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
+LSB(T)/LSB(27 C) - 1 from the lsb bench (offsets at levels 0 and 127):
+
+| attempt | change | tt -40 / 125 C | ss | ff |
+|---|---|---|---|---|
+| 1 | as first built (sense follower 1/0.5) | -4.2 / -7.3 % | -5.6 / -3.2 % | -2.2 / -11.7 % |
+| 2 | sense follower 4/0.5 (1.4) | -5.2 / +5.1 % | -6.3 / +7.3 % (copy of the cells, before the last stage-2 change) | -3.9 / +1.4 % (same) |
+
+With the fed-back current right, the LSB rises with temperature by about
+600 ppm/K: the string's res_high_po adds about +390 ppm/K (its head term
+dilutes the body's tc1) and gm_sh/gm1 the rest, since the shunts run at a
+higher current density than the pair. The next attempt is to set the string
+current from a voltage across a matched res_high_po, so that delta is a
+resistor ratio times a voltage whose tempco leans against gm_sh/gm1.
+
+### 2.2 Headroom of the loads at ff 125 C, 1.62 V
+M3/M5 and the sense PMOS keep only 0.21-0.22 V of Vsd at ff 125 C 1.62 V
+(op at the trip), under the 0.3 V of the plan's headroom table. The
+followers sit in the substrate, and their body effect lifts D to 1.40 V. No
+row fails from it at the three corners that CI runs; the crossing is run
+outside CI (specification, section 15) and is open.
