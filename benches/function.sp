@@ -8,14 +8,14 @@ function bench: trim search by the logic in d_cosim, then trip points at c-1, c,
 *                through 1 MOhm, so only a shorting test switch trims right
 *   1.0-15.0 us  search, 7 decisions of 20 clocks; 15.0-15.7 us shift-out
 *   W = 20, 45, 70 us, window k at level i_sar - 1 + k (loaded at W - 2.3 us):
-*                vd = -a until W + 1 us, up to +a at W + 9 us, held,
-*                down to -a from W + 10 to W + 18 us
+*                vd = -span until W + 1 us, up to +span at W + 9 us, held,
+*                down to -span from W + 10 to W + 18 us
 * The offset is the trip point of the input difference (the mean of the up
 * and down crossings, which cancels the comparator's lag). It falls as the
 * level rises. Figures: code_error_lsb, offset_trimmed_mv, wrong_decisions.
 * ============================================================================
 .param cm=1.0
-.param a=4m
+.param span=4m
 .include $ROOT/cells/docslice.spice
 
 * ---------------------------------------------------------------- supply, bias, common mode
@@ -32,14 +32,14 @@ rclk   clks   clk    50
 
 * ---------------------------------------------------------------- input drivers
 * 1 kOhm while drvoff = 0, released to 1 MOhm while drvoff = 1
-vinp   inps   0      pwl(0 {cm+10m} 15.5u {cm+10m} 15.6u {cm-a/2}
-+ 21u {cm-a/2} 29u {cm+a/2} 30u {cm+a/2} 38u {cm-a/2}
-+ 46u {cm-a/2} 54u {cm+a/2} 55u {cm+a/2} 63u {cm-a/2}
-+ 71u {cm-a/2} 79u {cm+a/2} 80u {cm+a/2} 88u {cm-a/2})
-vinn   inns   0      pwl(0 {cm-10m} 15.5u {cm-10m} 15.6u {cm+a/2}
-+ 21u {cm+a/2} 29u {cm-a/2} 30u {cm-a/2} 38u {cm+a/2}
-+ 46u {cm+a/2} 54u {cm-a/2} 55u {cm-a/2} 63u {cm+a/2}
-+ 71u {cm+a/2} 79u {cm-a/2} 80u {cm-a/2} 88u {cm+a/2})
+vinp   inps   0      pwl(0 {cm+10m} 15.5u {cm+10m} 15.6u {cm-span/2}
++ 21u {cm-span/2} 29u {cm+span/2} 30u {cm+span/2} 38u {cm-span/2}
++ 46u {cm-span/2} 54u {cm+span/2} 55u {cm+span/2} 63u {cm-span/2}
++ 71u {cm-span/2} 79u {cm+span/2} 80u {cm+span/2} 88u {cm-span/2})
+vinn   inns   0      pwl(0 {cm-10m} 15.5u {cm-10m} 15.6u {cm+span/2}
++ 21u {cm+span/2} 29u {cm-span/2} 30u {cm-span/2} 38u {cm+span/2}
++ 46u {cm+span/2} 54u {cm-span/2} 55u {cm-span/2} 63u {cm+span/2}
++ 71u {cm+span/2} 79u {cm-span/2} 80u {cm-span/2} 88u {cm+span/2})
 * the switch is on while its control, -v(drvoff), is above -vdd/2
 sdrvp  inps   inp    0 drvoff swdrv
 sdrvn  inns   inn    0 drvoff swdrv
@@ -50,11 +50,17 @@ xdut vdd 0 inp inn vcm ibias test clk c6 c5 c4 c3 c2 c1 c0 out drvoff docslice
 xff  clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 * ---------------------------------------------------------------- logic and tester
+* One threshold: a band between in_low and in_high passes x to Icarus, and
+* Verilog takes 0 -> x -> 1 for two rising edges.
 aclk   [clk out] [dclk dcomp] abr
 .model abr adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
+* An output that lands more than its delay inside an accepted step makes
+* d_cosim cut the step back, and a cut step that is shortened again leaves
+* ngspice behind Icarus: the shim then prints a time-reversal error (seen at
+* ff with 100 ps). The 1 ns delay, a flop and its wire, avoids most cuts.
 afun   [dclk dcomp] [d6 d5 d4 d3 d2 d1 d0 dtest s6 s5 s4 s3 s2 s1 s0 p2 p1 p0] mfun
-.model mfun d_cosim simulation="ivlng" delay=100p
+.model mfun d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/logic/function_cosim.vvp"]
 
 * code and test leave the logic as a synthesised block's outputs would

@@ -24,6 +24,7 @@ vsdi   sdi_a   0 pwl(0 0 37.95u 0 37.951u {vdd} 38.35u {vdd} 38.351u 0
 vplant plant   0 pwl(0 37 17u 37 17.001u 100)
 
 * ---------------------------------------------------------------- bridges
+* one threshold, so no x reaches Icarus
 ain  [clk_a rst_a test_a start_a sdi_a cmp_a] [clk rst_n test start sdi comp] abr
 .model abr adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
@@ -34,7 +35,7 @@ aout [c6 c5 c4 c3 c2 c1 c0 sdo done] [a6 a5 a4 a3 a2 a1 a0 sdo_a done_a] dbr
 
 * ---------------------------------------------------------------- logic
 actrl [clk rst_n test start sdi comp] [c6 c5 c4 c3 c2 c1 c0 sdo done] mctrl
-.model mctrl d_cosim simulation="ivlng" delay=10p
+.model mctrl d_cosim simulation="ivlng" delay=1n
 + sim_args=["build/logic/docslice_ctrl_cosim.vvp"]
 
 * ---------------------------------------------------------------- ideal comparator

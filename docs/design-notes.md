@@ -55,6 +55,25 @@ string's, so the source's 0.8 % fall and the string sink's 1.2 % rise made
 | 2 | Gr source 48/8 and string sink 12/8 | 1.76 mV, reverted |
 | 3 | tail sink 156/8 | 1.17 mV, kept |
 
+### 1.6 Function bench: wrong level in the tester
+The tester turned the shifted-out code back into a level with the
+level-to-code map, which is not its own inverse, so every window would have
+loaded the wrong level. It now has a separate level_of().
+
+### 1.7 Function bench: shifted-out code off by one bit
+The adc_bridge on the clock had a band between its two thresholds, so some
+edges passed through x, and Verilog counts 0 -> x -> 1 as two rising edges:
+bit 6 was captured twice. The bridge now has one threshold (vdd/2) and the
+tester counts only clean rising edges.
+
+### 1.8 Function bench: run voided by the Icarus shim at ff
+With a d_cosim delay of 100 ps, one of two ff runs stopped with "time
+reversal ... in Icarus Shim VPI" at 17.7 us: d_cosim cut an accepted step
+back to the event, and the cut step was shortened again, behind the time
+that Icarus had reached. The shim cannot step back. With a delay of 1 ns
+(a flop and its wire) both ff runs passed; this makes the error rarer, and
+nothing rules it out.
+
 ## 2. Limits still missed
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
