@@ -33,8 +33,9 @@ xm2b  D2  inn S   S   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 * 26 uA (I0 24 + replica 2). L=8: with 78/4 the pair current rose 5 % as S
 * moved 0.2 V over the common-mode range, and the CM shift at ss was 1.59 mV.
 * The stiffer tail also takes away the pair-current change that leaned against
-* the trim step's tempco (design notes)
-xmt   S   nb  vss vss sky130_fd_pr__nfet_01v8 w=156 l=8 ad=45.24 as=45.24 pd=312.58 ps=312.58
+* the trim step's tempco (design notes). W=134, not 2 x 78: at L=8 the sink
+* gives 17 % more current than the L=4 reference's ratio
+xmt   S   nb  vss vss sky130_fd_pr__nfet_01v8 w=134 l=8 ad=38.86 as=38.86 pd=268.58 ps=268.58
 
 * ---------------------------------------------------------------- loads
 * 8/0.5 at 16 uA: Vsg ~1.2 V; short L keeps the P-node capacitance low

@@ -53,15 +53,18 @@ string's, so the source's 0.8 % fall and the string sink's 1.2 % rise made
 |---|---|---|
 | 1 | as first built (tail 78/4, Gr source 24/4, string sink 6/4) | 1.59 mV |
 | 2 | Gr source 48/8 and string sink 12/8 | 1.76 mV, reverted |
-| 3 | tail sink 156/8 | 1.17 mV, kept |
+| 3 | tail sink 156/8 | 1.17 mV, but the sink gave 30 uA, not 26 |
 | 4 | tail sink as two 156/4 in series, to mirror the L=4 reference better | 1.53 mV, reverted |
+| 5 | tail sink 134/8 (26 uA) | 1.41 mV, kept |
 
-The stiffer tail costs the trim step's tempco: the lsb bench at ss gave
--6.3 / +7.3 % with the 78/4 tail, -8.3 / +10.4 % with 156/8 and
--7.5 / +8.0 % with the stack (2.1). With the 78/4 tail the pair current
-followed S over temperature and leaned against the rise of the step. The
-156/8 tail is kept, since it meets a locked row and the tempco row is missed
-either way.
+An L=8 sink mirrors the L=4 reference (bias cell) with a ratio 17 % higher
+than W/L says, and with its own temperature dependence. The stiffer tail
+also costs the trim step's tempco: the lsb bench at ss gave -6.3 / +7.3 %
+with the 78/4 tail, -8.3 / +10.4 % with 156/8, -7.5 / +8.0 % with the
+stack and -8.0 / +10.0 % with 134/8 (2.1). With the 78/4 tail the pair
+current followed S over temperature and leaned against the rise of the
+step. The 134/8 tail is kept, since it meets a locked row and the tempco
+row is missed either way.
 
 
 ### 1.6 Function bench: wrong level in the tester
@@ -92,7 +95,7 @@ LSB(T)/LSB(27 C) - 1 from the lsb bench (offsets at levels 0 and 127):
 |---|---|---|---|---|
 | 1 | as first built (sense follower 1/0.5) | -4.2 / -7.3 % | -5.6 / -3.2 % | -2.2 / -11.7 % |
 | 2 | sense follower 4/0.5 (1.4) | -5.2 / +5.1 % | -6.3 / +7.3 % | -3.9 / +1.4 % |
-| 3 | tail sink 156/8 (1.5), for the CM shift | see the final run | -8.3 / +10.4 % | see the final run |
+| 3 | tail sink 134/8 (1.5), for the CM shift | see the final run | -8.0 / +10.0 % | see the final run |
 
 With the fed-back current right, the LSB rises with temperature by about
 600 ppm/K: the string's res_high_po adds about +390 ppm/K (its head term
