@@ -1,22 +1,13 @@
 * ============================================================================
 * docslice.spice : top of the trimmed continuous-time comparator
 * ============================================================================
-* Instantiates the seven leaf blocks with the ports of the plan (architecture,
-* "Top-level ports"). The shunt cell's feedback sink fbn is tied to the tail
-* node S here: the summed shunt and sense current is returned to the tail,
-* so the pair keeps I0 at every code. The tail-feedback bench builds this
-* same netlist from the leaves with a loop probe between fbn and S.
-*
-* Ports:
-*   vdd vss      one supply, 1.62-1.98 V
-*   inp inn      inputs, CM 0.9-1.1 V
-*   vcm          common mode the test switches short the inputs to
-*   ibias        10 uA into the pin, the only current reference
-*   test         1: inputs shorted to vcm (bootstrapped switches)
-*   clk          tester clock: refreshes the test switches' bootstrap
-*   code6..code0 trim code, sign (code6) and magnitude, from hd buffers
-*   out          comparator output, 1 when v(inp) > v(inn)
-*   drvoff       1 in test mode: tells the tester to release its input drivers
+* Instantiates the seven leaf blocks with the ports of the plan (docslice
+* architecture, "Top-level ports"), and drvoff, which is test buffered: the
+* tester releases its input drivers while it is high. The shunt cell's
+* feedback sink fbn is tied to the tail node S here: the summed shunt and
+* sense current is returned to the tail, so the pair keeps I0 at every code.
+* The tail-feedback bench builds this same netlist from the leaves with a
+* loop probe between fbn and S.
 * ============================================================================
 .subckt docslice vdd vss inp inn vcm ibias test clk code6 code5 code4 code3 code2 code1 code0 out drvoff
 xbias  vdd vss ibias nb pb                                      bias

@@ -5,7 +5,7 @@
 * swing at every corner; its gate is the only load on o1 besides stage 2.
 * The hd buf_2 gives out the edges of a standard cell for the logic.
 *
-* Node voltages: o1 rests at ~0.35 V or ~1.25 V (ss -40 C and ff 125 C,
+* Node voltages: o1 rests at ~0.45 V or ~1.25 V (ss -40 C and ff 125 C,
 * 1.62 V, either common mode); ob and out are at the rails.
 * ============================================================================
 .subckt outbuf vdd vss o1 out

@@ -86,6 +86,13 @@ that Icarus had reached. The shim cannot step back. With a delay of 1 ns
 (a flop and its wire) both ff runs passed; this makes the error rarer, and
 nothing rules it out.
 
+### 1.9 Delay at ff after the tail change
+After the tail sink went to 134/8 (1.5) the delay bench at ff went from
+5.1 to 7.4 ns, over the plan's 7 ns schematic budget at that corner but
+within the 10 ns row. The cause is not traced yet; the wider sink adds
+drain capacitance on S, which the one-input step moves. It is left so until
+the core is drawn and extracted.
+
 ## 2. Limits still missed
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -95,7 +102,7 @@ LSB(T)/LSB(27 C) - 1 from the lsb bench (offsets at levels 0 and 127):
 |---|---|---|---|---|
 | 1 | as first built (sense follower 1/0.5) | -4.2 / -7.3 % | -5.6 / -3.2 % | -2.2 / -11.7 % |
 | 2 | sense follower 4/0.5 (1.4) | -5.2 / +5.1 % | -6.3 / +7.3 % | -3.9 / +1.4 % |
-| 3 | tail sink 134/8 (1.5), for the CM shift | see the final run | -8.0 / +10.0 % | see the final run |
+| 3 | tail sink 134/8 (1.5), for the CM shift | -6.9 / +7.7 % | -8.0 / +10.0 % | -5.5 / +3.8 % |
 
 With the fed-back current right, the LSB rises with temperature by about
 600 ppm/K: the string's res_high_po adds about +390 ppm/K (its head term
