@@ -110,9 +110,10 @@ The project's own rows from the design review:
 
 ## 3. Use
 
-Set up and run the main job, a trim of mismatch samples at the typical
-corner (prints each sample's successive-approximation code and its offset
-before and after trim):
+Set up and run the main job, a trim of ten mismatch samples at the typical
+corner by the search's own rule in DC (the drift bench), which prints each
+sample's code and its offset before and after trim; the function bench runs
+the same search with the logic itself in d_cosim:
 
     make trim
 
