@@ -6,8 +6,9 @@
 * source of the comparator: a sink of X uA is nfet_01v8 L=4 W=3*X at nb, a
 * source of X uA is pfet_01v8 L=4 W=6*X at pb.
 *
-* Node voltages (hand estimate; an op of the whole comparator gives the
-* same to 0.01 V):
+* Node voltages (hand estimate; an op of the whole comparator at its trip
+* gives the same within 0.02 V, at CM 0.9 and 1.1 V alike, since no node
+* of the bias sees the common mode):
 *   node   ss -40 C 1.62 V   ff 125 C 1.62 V
 *   nb     0.68 V            0.57 V
 *   pb     0.35 V (vdd-1.27) 0.59 V (vdd-1.03)

@@ -43,14 +43,15 @@ xm3   D1  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xm5   D2  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- level shift
-* followers in the substrate: their body effect adds to the shift, which is wanted
+* followers 4/0.5 at 10 uA, in the substrate: their body effect adds to the
+* shift, which is wanted, and short L keeps their gate load on D small
 xmf1  vdd D1  P1  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf2  vdd D2  P2  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 uA follower sinks: follower pole well above the diode loop's unity gain
 xms1  P1  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xms2  P2  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * D-to-P bypass: MOS capacitors (~0.27 pF) carry P with D above the follower
-* pole; 2/2 left the loop at 41 deg of phase margin, 8/4 gives ~70 deg
+* pole; 2/2 left the loop at 41 deg of phase margin, 8/4 gives 66-68 deg
 xcb1  P1  D1  P1  vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcb2  P2  D2  P2  vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -29,7 +29,8 @@ xswp  inp gs  vcm vcm sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xswn  inn gs  vcm vcm sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- clock gating
-* nand(clk, test) -> phb, then ph = not phb: both pump phases low while test = 0
+* nand(clk, test) -> phb, then ph = not phb: both pump phases low while test = 0.
+* Near-minimum gates: they drive only the 0.13 pF pump capacitors, 2 ns edges
 xg1   phb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2   phb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg3   phb clk x1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,20 +50,23 @@ xg12  qh  testb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * diffusion on the phase; the oxide holds vcm in both phases
 xca   ph  ta  ph  ph  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb   qh  tb  qh  qh  sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled chargers from vcm, p-wells on vcm
+* cross-coupled chargers from vcm, p-wells on vcm; 1/0.15 recharges a
+* top plate in well under the 50 ns half period
 xna   ta  tb  vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb   tb  ta  vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* transfer PMOS: the high top plate drives gs, n-wells on gs
+* transfer PMOS: the high top plate drives gs, n-wells on gs; 1/0.15 is
+* enough, gs carries only the switch gates (~5 fF) and leakage
 xpa   gs  tb  ta  gs  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb   gs  ta  tb  gs  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- release
 * test = 0: gs to vcm through a cascode at vdd, which keeps every gate-drain
-* oxide within vdd while gs is pumped
+* oxide within vdd while gs is pumped; 1/0.15 discharges gs in a few ns
 xpd1  gs  vdd x3  vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd2  x3  testb vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- driver release
+* two small inverters: drvoff drives only the tester's release input
 xd1   drvb test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2   drvb test vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd3   drvoff drvb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

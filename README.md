@@ -45,7 +45,7 @@ The top cell `docslice` has the following ports.
 | drvoff | digital out | 0 or vdd | 1 in test mode: the input drivers must be released to 1 MOhm or more |
 
 With the drivers released to 1 MOhm and 20 mV apart, 0.009 mV is left between
-the inputs (testsw bench, every corner), which puts the two switches at about
+the inputs (testsw bench on the schematic, every corner), which puts the two switches at about
 0.45 kOhm in all. Drivers left at 1 kOhm would leave about 4 mV at the pair,
 and the search would trim it in as offset.
 

@@ -29,7 +29,8 @@ back on gmin stepping at every point.
 ### 1.3 Level-shifted diode loops at 41 deg of phase margin
 The D-to-P bypass capacitors of the preamp loads were 2/2 MOS devices
 (~34 fF); the lshift bench gave 41 deg for both load loops at tt. At 8/4
-(~0.27 pF) it gives 68 deg. The sense diode's bypass went from 1/1 to 4/2
+(~0.27 pF) it gives 68 deg at tt and 66 deg at ss. The sense diode's
+bypass went from 1/1 to 4/2
 for the same reason.
 
 ### 1.4 Sense diode out of saturation
@@ -86,7 +87,17 @@ that Icarus had reached. The shim cannot step back. With a delay of 1 ns
 (a flop and its wire) both ff runs passed; this makes the error rarer, and
 nothing rules it out.
 
-### 1.9 Delay at ff after the tail change
+### 1.9 Faults in the bench scripts
+Each voided a run and was mended in the bench. The tail-feedback deck named
+its files tian_v$lvl.txt, which ngspice reads as the variable lvl.txt; the
+files are now tian_vL. The drift deck echoed a vector after `destroy all`
+had removed it; the values are now kept in shell variables. The
+temperature-check rows were refused because the one-device deck never uses
+{vdd}; the rows now say why in their reason. A control variable named temp
+clashes with `option temp`, and `<` or `>` inside `let` are read as
+redirection, so the decks use other names and `lt`, `gt`.
+
+### 1.10 Delay at ff after the tail change
 After the tail sink went to 134/8 (1.5) the delay bench at ff went from
 5.1 to 7.4 ns, over the plan's 7 ns schematic budget at that corner but
 within the 10 ns row. The cause is not traced yet; the wider sink adds
