@@ -30,8 +30,7 @@ back on gmin stepping at every point.
 The D-to-P bypass capacitors of the preamp loads were 2/2 MOS devices
 (~34 fF); the lshift bench gave 41 deg for both load loops at tt. At 8/4
 (~0.27 pF) it gives 68 deg at tt and 66 deg at ss. The sense diode's
-bypass went from 1/1 to 4/2
-for the same reason.
+bypass went from 1/1 to 4/2 for the same reason.
 
 ### 1.4 Sense diode out of saturation
 The shunt cell's sense follower was 1/0.5 at 5 uA, twice the preamp
@@ -128,3 +127,14 @@ M3/M5 and the sense PMOS keep only 0.21-0.22 V of Vsd at ff 125 C 1.62 V
 followers sit in the substrate, and their body effect lifts D to 1.40 V. No
 row fails from it at the three corners that CI runs; the crossing is run
 outside CI (specification, section 15) and is open.
+
+### 2.3 Phase margin of the sense loop
+With the sense diode's loop opened at the gate of its PMOS, the rest of the
+circuit still holds the tail-feedback loop, and with the diode gone the
+node F is high-impedance: the opened loop is itself regenerative. Its gain
+peaks near 60 at 2 MHz while its phase rises through 180 deg, then falls to
+a lag of about 115 deg where it crosses unity. The lshift bench reads the
+margin as on a Bode plot, from the wrapped phase at the crossing (67 deg at
+tt). A Nyquist count with the opened loop's own right-half-plane poles has
+not been made, so this margin is not a proof of stability; the delay bench
+counts no extra output transition at any corner.
