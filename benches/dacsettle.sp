@@ -9,11 +9,13 @@ dacsettle bench: trim DAC settling after full-scale code steps
 * Code sequence, 3 us each: +0, +63 at 3 us, -63 at 6 us, +0 at 9 us. The
 * sign flip moves only the swap; the other two steps run through all six
 * tree levels at once.
-* For each step the final value of v(G1) - v(G2) is its mean over the last
-* 100 ns of the step, and the DAC step delta is v(t63) - v(t64) there.
-* settle_ns is the time from the code edge until G1 - G2 stays within
-* delta/4 of the final value. The slow cold corner at CM 0.9 V is the case
-* where the mux switches have the least gate drive.
+* The deck writes v(G1) - v(G2) and the DAC step v(t63) - v(t64) to
+* dacsettle_wave.txt (wrdata); benches/dacsettle_post.py reads them. For
+* each step the final value of G1 - G2 is its mean over the last 100 ns of
+* the step, and the DAC step delta is v(t63) - v(t64) there. settle_ns is
+* the time from the code edge until G1 - G2 stays within delta/4 of the
+* final value. The slow cold corner at CM 0.9 V is the case where the mux
+* switches have the least gate drive.
 * Figures: settle_ns (+0 -> +63, +63 -> -63, -63 -> +0).
 * ============================================================================
 .include $ROOT/cells/docslice.spice
@@ -54,40 +56,12 @@ xbf0 b0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 xdut vdd 0 inp inn vcm ibias test clk c6 c5 c4 c3 c2 c1 c0 out drvoff docslice
 xff  clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
-.save v(xdut.g1) v(xdut.g2) v(xdut.xdac.t63) v(xdut.xdac.t64) v(xdut.s) v(out)
+.save v(xdut.g1) v(xdut.g2) v(xdut.xdac.t63) v(xdut.xdac.t64)
 
 .control
 tran 1n 12u 0 5n
 let d = v(xdut.g1) - v(xdut.g2)
-let idx = vector(length(time))
-
-foreach t0 3e-6 6e-6 9e-6
-  * ---- final value and step over the last 100 ns of the step
-  let t1 = $t0 + 3e-6
-  let win = (time ge t1 - 100e-9) and (time le t1)
-  let dfin = mean(d * win) / mean(win)
-  let step = mean((v(xdut.xdac.t63) - v(xdut.xdac.t64)) * win) / mean(win)
-  let tol = abs(step) / 4
-  let err = abs(d - dfin)
-  * ---- last sample outside the band, then the crossing between it and the next
-  let mask = (err gt tol) and (time ge $t0) and (time lt t1)
-  let last = vecmax(mask * idx)
-  set li = "$&last"
-  let t = $li + 1
-  set ln = "$&t"
-  let ea = err[$li]
-  let eb = err[$ln]
-  let ta = time[$li]
-  let tb = time[$ln]
-  let tx = ta + (tb - ta) * (ea - tol) / (ea - eb)
-  let ts = (tx - $t0) * 1e9
-  * ---- drift over the step's last microsecond, against the band
-  let early = (time ge t1 - 1.1e-6) and (time le t1 - 1e-6)
-  let tail = (dfin - mean(d * early) / mean(early)) * 1e6
-  let dmv = dfin * 1e3
-  let smv = step * 1e3
-  echo dbg step_at $t0 final_mv $&dmv delta_mv $&smv tail_uv $&tail
-  echo settle_ns = $&ts
-end
+let dstep = v(xdut.xdac.t63) - v(xdut.xdac.t64)
+wrdata dacsettle_wave.txt d dstep
 .endc
 .end

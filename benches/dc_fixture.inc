@@ -7,4 +7,4 @@
 .include $ROOT/benches/sources.inc
 xdut vdd 0 inp inn vcm ibias test clk c6 c5 c4 c3 c2 c1 c0 out drvoff docslice
 xff  clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
-eo1s o1s 0 xdut.o1 0 1
+eobs obs 0 xdut.xob.ob 0 1

@@ -4,9 +4,11 @@ delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 * then steps inp alone through its 1 kOhm source with 1 ns edges:
 *   0-1 us trip-100 mV, 1-2 us trip+10 mV (out rises),
 *   2-3 us trip+100 mV, 3-4 us trip-10 mV (out falls).
-* tpd runs from inp crossing the trip to out crossing vdd/2.
-* Every crossing of out beyond the two that the steps call for is counted
-* in extra_transitions (ringing in the level-shifted loads shows there).
+* Each transient's v(inp) and v(out) go to delay_LEVEL_CM.txt (wrdata), and
+* each case's trip to delay_cases.txt. benches/delay_post.py reads them:
+* tpd runs from inp crossing the trip to out crossing vdd/2, and every
+* crossing of out beyond the two that the steps call for is counted in
+* extra_transitions (ringing in the level-shifted loads shows there).
 * Figures: tpd_ns (12 values), extra_transitions.
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
@@ -18,7 +20,7 @@ set vd = "$&t"
 let t = v(vdd)/2
 set half = "$&t"
 destroy all
-set extra = 0
+echo half $half > delay_cases.txt
 
 foreach lvl 64 127 0
   alter vlvl dc = $lvl
@@ -41,11 +43,11 @@ foreach lvl 64 127 0
       if t > $half
         set hi = $mid
       else
-          set lo = $mid
-        end
-        destroy all
-        let t = $k + 1
-        set k = "$&t"
+        set lo = $mid
+      end
+      destroy all
+      let t = $k + 1
+      set k = "$&t"
     end
     let t = ($lo + $hi)/2
     set trip = "$&t"
@@ -56,8 +58,7 @@ foreach lvl 64 127 0
     * a trip at the window's edge is not a trip: 1000 ns fails the row
     if abs($offmv) > 59.9
       echo dbg level $lvl cm $vc no trip inside +-60 mV
-      echo tpd_ns = 1000
-      echo tpd_ns = 1000
+      echo case $lvl $vc none >> delay_cases.txt
     else
 
       * ---- steps around the trip
@@ -72,38 +73,11 @@ foreach lvl 64 127 0
       alter @vinp[pwl] = [ 0 $v0 1u $v0 1.001u $v1 2u $v1 2.001u $v2 3u $v2 3.001u $v3 4u $v3 ]
       tran 0.1n 4u 0 5n
 
-      * a missing edge fails its measure, which voids the run; the 1000 ns
-      * left in t then also fails the row when the deck is run by hand
-      meas tran tr trig v(inp) val=$trip rise=1 td=0.99u targ v(out) val=$half rise=1 td=0.99u
-      meas tran tf trig v(inp) val=$trip fall=1 td=2.99u targ v(out) val=$half fall=1 td=2.99u
-      let t = 1000
-      let t = tr*1e9
-      echo tpd_ns = $&t
-      echo dbg level $lvl cm $vc rise_ns $&t
-      let t = 1000
-      let t = tf*1e9
-      echo tpd_ns = $&t
-      echo dbg level $lvl cm $vc fall_ns $&t
-
-      * ---- crossings of vdd/2 over the whole run, two expected
-      let hi_out = v(out) gt $half
-      let t = length(hi_out) - 1
-      set n1 = "$&t"
-      let t = length(hi_out) - 2
-      set n2 = "$&t"
-      let flips = abs(hi_out[1,$n1] - hi_out[0,$n2])
-      let t = floor(mean(flips)*length(flips) + 0.5) - 2
-      set more = "$&t"
-      echo dbg level $lvl cm $vc crossings_beyond_two $more
-      if $more > 0
-        let t = $extra + $more
-        set extra = "$&t"
-      end
+      wrdata delay_{$lvl}_{$vc}.txt v(inp) v(out)
+      echo case $lvl $vc $trip delay_{$lvl}_{$vc}.txt >> delay_cases.txt
       destroy all
     end
   end
 end
-
-echo extra_transitions = $extra
 .endc
 .end

@@ -6,6 +6,9 @@ drift bench: trim at 27 C by the SAR's rule, offset at -40 and 125 C
 * The offset servo of the fixture then gives the offset at that level at
 * -40 and 125 C, and the untrimmed offset (mean of the +0 and -0 levels)
 * at 27 C.
+* Servo check after every servo point, at its temperature: with the servo
+* open, out must lie below vdd/2 at the offset - 0.1 mV and above it at
+* + 0.1 mV, or the run is void (an unknown vector is an ngspice error).
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
 .save v(inp) v(inn) v(out) v(vdd)
@@ -15,16 +18,56 @@ option temp = 27
 op
 let vd = v(vdd)
 set vsup_v = "$&vd"
+let t = v(vdd)/2
+set vh = "$&t"
+let t = v(inp)
+set cmv = "$&t"
 destroy all
+set nbad = 0
 
 * ---- untrimmed offset, servo on, levels 63 and 64
 alter vkserv dc = 1
 dc vlvl 63 64 1
+set dcplot = "$curplot"
 let off = 1000*(v(inp) - v(inn))
 let ou = (off[0] + off[1])/2
 echo offset_untrimmed_mv = $&ou
 set offu = "$&ou"
+
+* ---- servo check at both levels
+alter vkserv dc = 0
+let k = 0
+while k lt 2
+  let lv = 63 + k
+  alter vlvl dc = lv
+  let t = v(inp)[k] - 50e-6
+  alter vinp dc = t
+  let t = v(inn)[k] + 50e-6
+  alter vinn dc = t
+  op
+  let t = v(out) lt $vh
+  set oklo = "$&t"
+  destroy $curplot
+  setplot $dcplot
+  let t = v(inp)[k] + 50e-6
+  alter vinp dc = t
+  let t = v(inn)[k] - 50e-6
+  alter vinn dc = t
+  op
+  let t = v(out) gt $vh
+  set okhi = "$&t"
+  destroy $curplot
+  setplot $dcplot
+  if $oklo + $okhi lt 2
+    let t = $nbad + 1
+    set nbad = "$&t"
+    echo dbg servo check failed at level $&lv 27 C out_low_ok $oklo out_high_ok $okhi
+  end
+  let k = k + 1
+end
 destroy all
+alter vinp dc = $cmv
+alter vinn dc = $cmv
 
 * ---- successive approximation at 27 C, servo off
 alter vkserv dc = 0
@@ -49,23 +92,56 @@ else
 end
 
 * ---- offset at the trimmed level: 27 C, then the two ends
-alter vkserv dc = 1
 alter vlvl dc = $lvl
-op
-let o27 = 1000*(v(inp) - v(inn))
-set off27 = "$&o27"
-echo trim: level $lvl code $code offset untrimmed $offu mV, trimmed $off27 mV at 27 C
-destroy all
-option temp = -40
-op
-let oc = 1000*(v(inp) - v(inn))
-echo offset_ends_mv = $&oc
-set offc = "$&oc"
-destroy all
-option temp = 125
-op
-let oh = 1000*(v(inp) - v(inn))
-echo offset_ends_mv = $&oh
-echo dbg drift from 27 C: cold $offc hot $&oh against $off27
+foreach tc 27 -40 125
+  option temp = $tc
+  alter vinp dc = $cmv
+  alter vinn dc = $cmv
+  alter vkserv dc = 1
+  op
+  let d = v(inp) - v(inn)
+  set dv = "$&d"
+  let o = 1000*d
+  set offt = "$&o"
+  destroy all
+  if $tc eq 27
+    set off27 = $offt
+    echo trim: level $lvl code $code offset untrimmed $offu mV, trimmed $off27 mV at 27 C
+  else
+    echo offset_ends_mv = $offt
+  end
+  if $tc eq -40
+    set offc = $offt
+  end
+
+  * ---- servo check at this temperature
+  alter vkserv dc = 0
+  let t = $cmv + ($dv - 1e-4)/2
+  alter vinp dc = t
+  let t = $cmv - ($dv - 1e-4)/2
+  alter vinn dc = t
+  op
+  let t = v(out) lt $vh
+  set oklo = "$&t"
+  destroy all
+  let t = $cmv + ($dv + 1e-4)/2
+  alter vinp dc = t
+  let t = $cmv - ($dv + 1e-4)/2
+  alter vinn dc = t
+  op
+  let t = v(out) gt $vh
+  set okhi = "$&t"
+  destroy all
+  if $oklo + $okhi lt 2
+    let t = $nbad + 1
+    set nbad = "$&t"
+    echo dbg servo check failed at level $lvl $tc C out_low_ok $oklo out_high_ok $okhi
+  end
+end
+echo dbg drift from 27 C: cold $offc hot $offt against $off27
+echo dbg servo checks failed $nbad
+if $nbad gt 0
+  let void = servo_check_failed
+end
 .endc
 .end

@@ -12,7 +12,10 @@ function bench: trim search by the logic in d_cosim, then trip points at c-1, c,
 *                down to -span from W + 10 to W + 18 us
 * The offset is the trip point of the input difference (the mean of the up
 * and down crossings, which cancels the comparator's lag). It falls as the
-* level rises. Figures: code_error_lsb, offset_trimmed_mv, wrong_decisions.
+* level rises. The deck writes the sar level, its counts and the three
+* window offsets to function_windows.txt; benches/function_post.py picks
+* the optimum level and prints code_error_lsb, offset_trimmed_mv and
+* wrong_decisions.
 * ============================================================================
 .param cm=1.0
 .param span=4m
@@ -119,6 +122,7 @@ echo dbg sar_level $c
 * ramp then lands on its end, fails the end checks and leaves the offset
 * unknown: the code error is then given as 127.
 let off = vector(3)
+let lvw = vector(3)
 let clipped = 0
 set k = 0
 while $k < 3
@@ -127,6 +131,7 @@ while $k < 3
   let t = $c - 1 + $k
   let t = (t lt 0)*0 + (t gt 127)*127 + (t ge 0)*(t le 127)*t
   set want = "$&t"
+  let lvw[$k] = $want
   let t = $w + 0.5e-6
   set at = "$&t"
   meas tran lv_win find dac_level at=$at
@@ -181,42 +186,15 @@ while $k < 3
   set k = "$&t"
 end
 
-* ---------------------------------------------------------------- optimum level
-* Offsets om, oc, op at c-1, c, c+1. The optimum is the level of least
-* magnitude; where that is an end that does not bracket zero, the local step
-* extrapolates to the level beyond.
-let om = off[0]
-let oc = off[1]
-let op = off[2]
-let best = $c
-if abs(op) < abs(oc) and abs(op) <= abs(om)
-  let best = $c + 1
-  let step = oc - op
-  if op*oc > 0 and step > 0
-    let best = $c + 1 + floor(op/step + 0.5)
-  end
-  if step le 0
-    echo dbg trim step reversed above the sar level
-  end
+* ---------------------------------------------------------------- record
+echo sar_level $c > function_windows.txt
+echo wrong_decisions $&wrong >> function_windows.txt
+echo clipped_windows $&clipped >> function_windows.txt
+foreach k 0 1 2
+  let t = lvw[$k]
+  set lv = "$&t"
+  let t = off[$k]
+  echo window $k $lv $&t >> function_windows.txt
 end
-if abs(om) < abs(oc) and abs(om) < abs(op)
-  let best = $c - 1
-  let step = om - oc
-  if om*oc > 0 and step > 0
-    let best = $c - 1 - floor(-om/step + 0.5)
-  end
-  if step le 0
-    echo dbg trim step reversed below the sar level
-  end
-end
-let best = (best lt 0)*0 + (best gt 127)*127 + (best ge 0)*(best le 127)*best
-let err = abs(best - $c)
-if clipped > 0
-  let err = 127
-end
-echo dbg optimum_level $&best offsets_mv $&om $&oc $&op
-echo code_error_lsb = $&err
-echo offset_trimmed_mv = $&oc
-echo wrong_decisions = $&wrong
 .endc
 .end

@@ -15,13 +15,16 @@ vinn   inna  0     dc {cm}
 esvn   inns  inna  sv 0 -0.5
 rinn   inns  inn   1k
 * offset servo, off unless a bench sets vkserv: the differential sv follows
-* the second stage's output (o1s, a copy of o1 made by the includer), so
-* with vkserv at 1 V/V the DC solution sits where o1 is within a few tens of
-* mV of mid-supply, the inverter's threshold. Servoing o1 rather than out
-* keeps the loop gain near 1e4: through the inverter and the buffer it is
-* ~1e7, and each DC point fell back on gmin stepping.
+* the output buffer's inverter (obs, a copy of its output ob made by the
+* includer), so with vkserv at 1 V/V the DC solution sits where ob is at
+* mid-supply, next to the buf_2's threshold: the gain from the input to ob
+* puts the two within a few uV at the input. A servo on o1 at vdd/2 missed
+* the digital trip by more than 0.1 mV at ff -40 C, where the starved
+* inverter's threshold lies 0.2 V lower. Servoing ob rather than out keeps
+* the loop gain near 1e5: through the buffer it is ~1e7, and each DC point
+* fell back on gmin stepping.
 vkserv kserv 0     dc 0
-bsv    sv    0     v = v(kserv) * (v(o1s) - v(vdd)/2)
+bsv    sv    0     v = v(kserv) * (v(vdd)/2 - v(obs))
 vcmx   vcms  0     dc {cm}
 rvcm   vcms  vcm   1k
 vclk   clks  0     dc 0

@@ -16,13 +16,16 @@ LEVELS = (64, 127, 0)
 
 
 def main(folder):
+    peaks = []
     for level in LEVELS:
         vrun = tian.read_run(os.path.join(folder, "tian_v%d" % level))
         irun = tian.read_run(os.path.join(folder, "tian_i%d" % level))
         freq, gain = tian.loop_gain(vrun, irun)
         k = max(range(len(gain)), key=lambda j: abs(gain[j]))
         print("dbg level %d peak at %.4g Hz" % (level, freq[k]))
-        print("loop_gain_db = %.3f" % tian.peak_db(gain))
+        peaks.append(tian.peak_db(gain))
+    for p in peaks:
+        print("loop_gain_db = %.3f" % p)
     return 0
 
 

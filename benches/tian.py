@@ -13,7 +13,6 @@ i(vz).
 
 T is positive at low frequency for negative feedback.
 """
-import cmath
 import math
 
 
@@ -28,6 +27,8 @@ def read_run(path):
             if len(cols) != 9:
                 raise ValueError("%s:%d: expected 9 columns, found %d" % (path, n, len(cols)))
             x = [float(c) for c in cols]
+            if not all(math.isfinite(c) for c in x):
+                raise ValueError("%s:%d: value not finite" % (path, n))
             if not (x[0] == x[3] == x[6]):
                 raise ValueError("%s:%d: frequency columns differ" % (path, n))
             freq.append(x[0])
@@ -47,49 +48,25 @@ def loop_gain(vrun, irun):
         raise ValueError("the two runs have different frequencies")
     rows = []
     for k in range(len(fv)):
-        tv = -vo[k] / vi[k]
-        ti = iz[k] / (1 - iz[k])
-        rows.append((fv[k], (tv * ti - 1) / (tv + ti + 2)))
+        try:
+            tv = -vo[k] / vi[k]
+            ti = iz[k] / (1 - iz[k])
+            t = (tv * ti - 1) / (tv + ti + 2)
+        except ZeroDivisionError:
+            raise ValueError("loop gain undefined at %.6g Hz" % fv[k])
+        if not (math.isfinite(t.real) and math.isfinite(t.imag)):
+            raise ValueError("loop gain not finite at %.6g Hz" % fv[k])
+        rows.append((fv[k], t))
     rows.sort(key=lambda r: r[0])
     return [r[0] for r in rows], [r[1] for r in rows]
 
 
 def peak_db(gain):
     """Largest magnitude of T over frequency, in dB."""
+    if not gain:
+        raise ValueError("no loop gain")
+    for t in gain:
+        if not (math.isfinite(t.real) and math.isfinite(t.imag)) or t == 0:
+            raise ValueError("loop gain not finite or zero: %r" % t)
     return max(20 * math.log10(abs(t)) for t in gain)
 
-
-def phase_margin(freq, gain):
-    """Frequency of the first fall of abs(T) through 1, and 180 deg plus
-    the phase of T there, read as on a Bode plot: the phase is followed
-    from the lowest frequency to interpolate, then wrapped into
-    (-180, 180] deg, so a phase that has risen through 180 deg on the way
-    (an opened loop that is itself regenerative) reads as its lag.
-
-    Returns (None, 180.0) when abs(T) stays below 1. Raises ValueError when
-    T is not a negative-feedback loop at the lowest frequency.
-    """
-    if gain[0].real <= 0:
-        raise ValueError("loop gain is not positive at %.3g Hz" % freq[0])
-    phase = [cmath.phase(gain[0])]
-    for t in gain[1:]:
-        p = cmath.phase(t)
-        while p - phase[-1] > math.pi:
-            p -= 2 * math.pi
-        while p - phase[-1] < -math.pi:
-            p += 2 * math.pi
-        phase.append(p)
-    mag = [abs(t) for t in gain]
-    if mag[0] < 1:
-        return None, 180.0
-    for k in range(1, len(mag)):
-        if mag[k] < 1 <= mag[k - 1]:
-            # log-linear interpolation of the crossing
-            a = math.log(mag[k - 1])
-            b = math.log(mag[k])
-            x = a / (a - b)
-            f = math.exp(math.log(freq[k - 1]) + x * (math.log(freq[k]) - math.log(freq[k - 1])))
-            p = phase[k - 1] + x * (phase[k] - phase[k - 1])
-            p = math.atan2(math.sin(p), math.cos(p))
-            return f, 180.0 + math.degrees(p)
-    raise ValueError("abs(T) does not fall through 1 below %.3g Hz" % freq[-1])

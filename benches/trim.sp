@@ -6,29 +6,53 @@ trim bench: offset at each of the 128 levels of the trim code
 * 63-i) gives all 128 offsets. The offset falls as i rises; a step is
 * offset(i) - offset(i+1), and one of the wrong sign is a reversal. The
 * centre of the code is the mean of the offsets at +0 and -0 (i = 64, 63).
+* Servo check at every level: with the servo open, out must lie below
+* vdd/2 at the offset - 0.1 mV and above it at + 0.1 mV, or the run is
+* void (an unknown vector is an ngspice error).
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
-.save v(inp) v(inn) v(o1s) v(vdd)
+.save v(inp) v(inn) v(out) v(vdd)
 
 .control
 alter vkserv dc = 1
 dc vlvl 0 127 1
+set dcplot = "$curplot"
 let off = 1000*(v(inp) - v(inn))
-let outv = v(o1s)
-let vd = v(vdd)
+let t = v(vdd)[0]/2
+set vh = "$&t"
 
-* ---- servo check: o1 held within 0.1 V of mid-supply at every level
+* ---- servo check, servo open, two ops a level
+alter vkserv dc = 0
 let nbad = 0
 let k = 0
-while k < 128
-  if abs(outv[k] - vd[k]/2) gt 0.1
+while k lt 128
+  alter vlvl dc = k
+  let t = v(inp)[k] - 50e-6
+  alter vinp dc = t
+  let t = v(inn)[k] + 50e-6
+  alter vinn dc = t
+  op
+  let t = v(out) lt $vh
+  set oklo = "$&t"
+  destroy $curplot
+  setplot $dcplot
+  let t = v(inp)[k] + 50e-6
+  alter vinp dc = t
+  let t = v(inn)[k] - 50e-6
+  alter vinn dc = t
+  op
+  let t = v(out) gt $vh
+  set okhi = "$&t"
+  destroy $curplot
+  setplot $dcplot
+  if $oklo + $okhi lt 2
     let nbad = nbad + 1
+    echo dbg servo check failed at level $&k out_low_ok $oklo out_high_ok $okhi
   end
   let k = k + 1
 end
 if nbad gt 0
-  echo dbg servo lost the trip at $&nbad levels
-  let bad = off[1000]
+  let void = servo_check_failed
 end
 
 * ---- figures
@@ -49,5 +73,6 @@ while k < 127
 end
 echo reversals = $&nrev
 echo dbg offset_centre_mv $&centre
+echo dbg servo checks failed $&nbad
 .endc
 .end

@@ -13,45 +13,48 @@ import sys
 
 # ---------------------------------------------------------------- header
 HEADER = """\
-* Node voltages, hand estimate, with the op at the same crossing in brackets
-* (whole comparator with the DC fixture, codes 0, +0 and +63 of each sign):
-*   node               ss -40 C 1.62 V               ff 125 C 1.62 V
-*                      CM 0.9        CM 1.1          CM 0.9        CM 1.1
-*   S                  0.32 (0.32)   0.52 (0.51)     0.45 (0.44)   0.65 (0.63)
-*   Gr = top tap       1.18 (1.19)   1.38 (1.39)     1.16 (1.21)   1.36 (1.40)
-*   t127, bottom tap   1.03 (1.05)   1.23 (1.24)     1.04 (1.08)   1.24 (1.27)
-*   delta, mV          1.22 (1.16)   1.22 (1.17)     0.97 (1.00)   0.97 (1.00)
-*   Vsd Gr source      0.44 (0.43)   0.24 (0.23)     0.46 (0.41)   0.26 (0.22)
-*   Vov shunt at t127  0.07 (0.09)   0.07 (0.08)     0.17 (0.23)   0.17 (0.22)
-*   Vsg switch         1.03-1.18     1.23-1.38       1.04-1.16     1.24-1.36
-*   Vsg-|Vtp| at t127  0.08 (0.08)   0.28 (0.27)     0.54 (0.59)   0.74 (0.78)
-* Hand values: Gr - S = Vgs of Mr at 2 uA = 0.64 + 0.22 V (ss), 0.42 + 0.29 V
-* (ff); delta = I_R x (head + body) at the res corner and temperature, 2 uA x
-* 612 / 487 Ohm; switch gates at 0 V, |Vtp| 0.95 V (ss) and 0.5 V (ff) with
-* Vsb <= 0.15 V.
-* The Gr source stays in saturation at CM 1.1 V: Vsd 0.22-0.23 V against a
-* Vdsat of 0.11 (ss) and 0.15 V (ff), and its current falls 0.8 % (ss) and
-* 1.4 % (ff) from CM 0.9 to 1.1 V. The headroom plan's vdd - 0.25 V (1.37 V)
-* for Gr and 1.35 V for the top tap are missed there by 16-27 and 36-47 mV.
-* The source's Vdsat is that of every pb mirror, so the margin is taken in
-* Vsd instead.
-* The bottom shunt keeps 0.08 V of overdrive at ss -40 C (0.34-0.38 uA a
+* Node voltages (op of the whole comparator at its trip with the DC fixture,
+* code +0, and G1, G2 also at codes +63 and -63, where S, Gt and Gr stay
+* within 2 mV of their values at +0):
+*   node               ss -40 C 1.62 V       ff 125 C 1.62 V
+*                      CM 0.9    CM 1.1      CM 0.9    CM 1.1
+*   S                  0.32      0.51        0.45      0.65
+*   Gt = top tap       1.19      1.39        1.18      1.38
+*   Gr = bottom tap    1.05      1.25        1.06      1.26
+*   G1, G2 at +0       1.12      1.32        1.12      1.32
+*   G1/G2 at +63       1.19/1.05 1.39/1.25   1.18/1.06 1.38/1.26
+*   G1/G2 at -63       1.05/1.19 1.25/1.39   1.06/1.18 1.26/1.38
+*   delta, mV          1.11      1.10        0.91      0.90
+*   Vsd Gt source      0.43      0.23        0.44      0.24
+*   Vov shunt at Gr    0.10      0.10        0.18      0.18
+*   Vsg switch         1.05-1.19 1.25-1.39   1.06-1.18 1.26-1.38
+*   Vsg-|Vtp| at Gr    0.08      0.28        0.58      0.78
+* Gr - S is a replica unit's Vgs at I_R/4; delta = I_R x R_u at the res
+* corner and temperature; switch gates at 0 V, |Vtp| 0.97 V (ss) and 0.48 V
+* (ff) with Vsb <= 0.14 V.
+* The Gt source stays in saturation at CM 1.1 V: Vsd 0.23-0.24 V against a
+* Vdsat of 0.07 (ss) and 0.10 V (ff), and its current falls 0.6 % from CM
+* 0.9 to 1.1 V. The headroom plan's vdd - 0.25 V (1.37 V) for the source and
+* 1.35 V for the top tap, both now Gt, are missed there by 6-17 and 26-37 mV;
+* the margin is taken in Vsd instead.
+* The bottom shunt keeps 0.10 V of overdrive at ss -40 C (0.47-0.48 uA a
 * unit), so the shunts stay above threshold over the whole span.
-* Worst switch: t127 at ss -40 C, CM 0.9 V, 33 kOhm on; seven in series into
-* the 0.2 pF of G1 or G2. G1 - G2 settles to a quarter step in 0.41-0.47 us
-* after full-scale steps there (dacsettle bench).
+* Worst switch: Gr (t127) at ss -40 C, CM 0.9 V, 31 kOhm on; seven in series
+* into the 0.2 pF of G1 or G2. G1 - G2 settles to a quarter step in
+* 0.25-0.50 us after full-scale steps there (dacsettle bench).
 """
 
 # ---------------------------------------------------------------- sizes
 W_SW, L_SW = 1.0, 0.15      # mux and swap switches, pfet_01v8
-R_W, R_L = 1.0, 0.52        # string unit, res_high_po (~549 Ohm at 27 C)
-W_SRC, L_SRC = 24, 4        # Gr source, pfet_01v8 at pb: 4 uA
-W_SNK, L_SNK = 6, 4         # string sink, nfet_01v8 at nb: 2 uA
-W_REP, L_REP = 0.5, 2       # replica Mr, the shunt unit's size
+R_W, R_L = 1.0, 0.45        # string unit, res_high_po (~549 Ohm at 27 C)
+W_SRC, L_SRC = 40, 4        # string source and its diode, pfet_01v8: I_R = 2 uA
+W_SNK, L_SNK = 8, 6         # the diode's sink, nfet_01v8 at nb: 2 uA
+W_REP, L_REP = 1, 4         # replica unit, the shunt unit's size
+N_REP = 4                   # replica units in parallel at the bottom tap
 W_CG, L_CG = 5, 5           # MOS capacitors G1, G2 to S
 W_CR, L_CR = 5, 5           # MOS capacitor Gr to S
 W_INN, W_INP, L_INV = 0.65, 1.0, 0.15   # select-line inverters
-N_TAPS = 128                # t0 = Gr .. t127
+N_TAPS = 128                # t0 = Gt (top) .. t127 = Gr (bottom, replica)
 BITS = 6                    # magnitude bits code5..code0
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -72,12 +75,14 @@ def mos(name, d, gate, s, b, model, w, l):
 
 
 def tap(i):
-    """Name of tap i: t0 is Gr itself."""
-    return "Gr" if i == 0 else "t%d" % i
+    """Name of tap i: t0 is the top Gt, t127 the replica's node Gr."""
+    if i == 0:
+        return "Gt"
+    return "Gr" if i == N_TAPS - 1 else "t%d" % i
 
 
 def tree(prefix, leaf_tap, out):
-    """A 64:1 binary tree of PMOS switches, n-wells on Gr.
+    """A 64:1 binary tree of PMOS switches, n-wells on the top tap Gt.
 
     Level k (1..6) is selected by bit k-1: the switch from child 2j is on
     when the bit is 0 (gate = codeK), the one from child 2j+1 when it is 1
@@ -92,9 +97,9 @@ def tree(prefix, leaf_tap, out):
         lines.append("* level %d, selected by code%d (%d nodes)" % (k, bit, n))
         for j in range(n):
             lines.append(mos("xs%s%d_%da" % (prefix, k, j), nodes[j], "code%d" % bit,
-                             prev[2 * j], "Gr", PFET, W_SW, L_SW))
+                             prev[2 * j], "Gt", PFET, W_SW, L_SW))
             lines.append(mos("xs%s%d_%db" % (prefix, k, j), nodes[j], "c%db" % bit,
-                             prev[2 * j + 1], "Gr", PFET, W_SW, L_SW))
+                             prev[2 * j + 1], "Gt", PFET, W_SW, L_SW))
         prev = nodes
     return lines
 
@@ -110,27 +115,34 @@ def main():
     out.append("* " + "=" * 76)
     out.append(header)
     out.append("* " + "=" * 76)
-    out.append(".subckt dac vdd vss S nb pb code6 code5 code4 code3 code2 code1 code0 G1 G2")
+    out.append(".subckt dac vdd vss S nb code6 code5 code4 code3 code2 code1 code0 G1 G2")
     out.append("")
-    out.append("* " + "-" * 64 + " Gr: source and replica")
-    out.append("* W=%s L=%s at pb: 4 uA (W/L = 6 x I / 4); the replica takes what the" % (g(W_SRC), g(L_SRC)))
-    out.append("* string leaves, so any change of this current doubles in the replica's")
-    out.append("* (DR4). L=8 here and on the string sink raised the CM shift at ss from")
-    out.append("* 1.59 to 1.76 mV (design notes), so both stay at L=4")
-    out.append(mos("xmsrc", "Gr", "pb", "vdd", "vdd", PFET, W_SRC, L_SRC))
-    out.append("* Mr: the shunt unit (0.5/2) at 2 uA, p-well on S: Gr - S = Vgs_sh(1.1 uA)")
-    out.append("* + 63.5 delta, so the string's centre sits where a unit carries ~1.1 uA")
-    out.append(mos("xmr", "Gr", "Gr", "S", "S", NFET, W_REP, L_REP))
+    out.append("* " + "-" * 64 + " string source and replica")
+    out.append("* I_R = 2 uA into the top tap Gt, from a copy of a local PMOS diode at low")
+    out.append("* density (Vdsat ~0.07 V): Gt sits within ~0.3 V of vdd at ss 125 C, CM")
+    out.append("* 1.1 V, where a mirror at the bias cell's former pb density kept only")
+    out.append("* 0.04 V of saturation margin. The diode's sink is L=6: at L=4 its current")
+    out.append("* rose 2.2 % by 125 C and at L=8 fell 1.9 %, from its drain at ~1 V against")
+    out.append("* the reference diode's 0.6 V; the step's tempco follows it")
+    out.append(mos("xmsd", "ps", "ps", "vdd", "vdd", PFET, W_SRC, L_SRC))
+    out.append(mos("xmss", "ps", "nb", "vss", "vss", NFET, W_SNK, L_SNK))
+    out.append(mos("xmsrc", "Gt", "ps", "vdd", "vdd", PFET, W_SRC, L_SRC))
+    out.append("* replica: %d shunt units (1/4) in parallel at the bottom tap, p-wells on S," % N_REP)
+    out.append("* carrying the whole string current. Gr - S is a unit's Vgs at I_R/%d (Vov" % N_REP)
+    out.append("* 0.10-0.18 V), so the code centre sits 63.5 delta above it. A unit's")
+    out.append("* overdrive there rises with temperature at fixed current, and the shunts'")
+    out.append("* transconductance then falls faster than the pair's: this leans against the")
+    out.append("* string's tempco and the pair's weak-inversion gm (DR5)")
+    for k in range(N_REP):
+        out.append(mos("xmr%d" % k, "Gr", "Gr", "S", "S", NFET, W_REP, L_REP))
     out.append("")
     out.append("* " + "-" * 64 + " string")
     out.append("* 127 units w=%s l=%s: ~549 Ohm, delta = 2 uA x R_u ~1.1 mV; the head" % (g(R_W), g(R_L)))
     out.append("* (~299 Ohm, no tempco) is 54 % of R_u, so R_u moves -1.3 % / +2.8 % at")
-    out.append("* -40 / 125 C. Poly over the n-well on Gr: its capacitance follows S.")
+    out.append("* -40 / 125 C. Poly over the n-well on Gt: its capacitance follows S.")
     for i in range(N_TAPS - 1):
-        out.append("xr%-4d %-5s %-5s Gr %s w=%s l=%s" % (i, tap(i), tap(i + 1), RES, g(R_W), g(R_L)))
-    out.append("* t0 is Gr itself")
-    out.append("* W=%s L=%s at nb: 2 uA (W/L = 3 x I / 4), the string current I_R" % (g(W_SNK), g(L_SNK)))
-    out.append(mos("xmsnk", "t127", "nb", "vss", "vss", NFET, W_SNK, L_SNK))
+        out.append("xr%-4d %-5s %-5s Gt %s w=%s l=%s" % (i, tap(i), tap(i + 1), RES, g(R_W), g(R_L)))
+    out.append("* t0 is Gt, t127 is Gr")
     out.append("")
     out.append("* " + "-" * 64 + " select-line inverters")
     out.append("* minimum-length CMOS inverters on vdd: each line drives <= 64 switch gates")
@@ -140,8 +152,8 @@ def main():
         out.append(mos("xip%d" % k, "c%db" % k, "code%d" % k, "vdd", "vdd", PFET, W_INP, L_INV))
     out.append("")
     out.append("* " + "-" * 64 + " muxes")
-    out.append("* pfet %s/%s switches, n-wells on Gr (DR7): Vsb <= 0.14 V, so at ss -40 C" % (g(W_SW), g(L_SW)))
-    out.append("* with taps at 1.05-1.2 V and gates at 0 V each has 20-50 kOhm; seven in")
+    out.append("* pfet %s/%s switches, n-wells on the top tap Gt (DR7): Vsb <= 0.14 V, so at ss -40 C" % (g(W_SW), g(L_SW)))
+    out.append("* with taps at 1.05-1.19 V and gates at 0 V each has 11-31 kOhm; seven in")
     out.append("* series (six levels and the swap) settle the G nodes in < 1 us (header)")
     out.append("* hi mux: magnitude m selects t(63-m)")
     out += tree("h", lambda m: 63 - m, "hi")
@@ -150,24 +162,36 @@ def main():
     out.append("")
     out.append("* " + "-" * 64 + " sign swap")
     out.append("* code6 = 0: G1 = hi, G2 = lo; code6 = 1: G1 = lo, G2 = hi (same switches)")
-    out.append(mos("xsw1h", "G1", "code6", "hi", "Gr", PFET, W_SW, L_SW))
-    out.append(mos("xsw2l", "G2", "code6", "lo", "Gr", PFET, W_SW, L_SW))
-    out.append(mos("xsw1l", "G1", "c6b", "lo", "Gr", PFET, W_SW, L_SW))
-    out.append(mos("xsw2h", "G2", "c6b", "hi", "Gr", PFET, W_SW, L_SW))
+    out.append(mos("xsw1h", "G1", "code6", "hi", "Gt", PFET, W_SW, L_SW))
+    out.append(mos("xsw2l", "G2", "code6", "lo", "Gt", PFET, W_SW, L_SW))
+    out.append(mos("xsw1l", "G1", "c6b", "lo", "Gt", PFET, W_SW, L_SW))
+    out.append(mos("xsw2h", "G2", "c6b", "hi", "Gt", PFET, W_SW, L_SW))
     out.append("")
     out.append("* " + "-" * 64 + " coupling capacitors to S")
-    out.append("* nfet MOS capacitors, gate on G / Gr, drain = source = p-well on S;")
+    out.append("* nfet MOS capacitors, gate on G1, G2, Gr and Gt, drain = source = p-well on S;")
     out.append("* %s/%s ~0.2 pF, > 19x the G nodes' capacitance to ground, so G1, G2" % (g(W_CG), g(L_CG)))
     out.append("* follow a step of S within 5 % (header)")
     out.append(mos("xcg1", "S", "G1", "S", "S", NFET, W_CG, L_CG))
     out.append(mos("xcg2", "S", "G2", "S", "S", NFET, W_CG, L_CG))
     out.append(mos("xcgr", "S", "Gr", "S", "S", NFET, W_CR, L_CR))
+    out.append(mos("xcgt", "S", "Gt", "S", "S", NFET, W_CR, L_CR))
     out.append("")
     out.append("* " + "-" * 64 + " wire estimates")
     out.append("* estimates of the wiring's capacitance to the substrate (not devices)")
     out.append("cw1   G1  vss 3f")
     out.append("cw2   G2  vss 3f")
     out.append("cw3   Gr  vss 5f")
+    out.append("cw4   Gt  vss 5f")
+    out.append("cw5   hi  vss 2f")
+    out.append("cw6   lo  vss 2f")
+    out.append("* taps: ~10 um of metal from the string to two leaf switches")
+    for i in range(1, N_TAPS - 1):
+        out.append("cwt%-4d %-5s vss 1f" % (i, tap(i)))
+    out.append("* tree nodes: ~5 um of metal between levels")
+    for prefix in ("h", "l"):
+        for k in range(1, BITS):
+            for j in range(2 ** (BITS - k)):
+                out.append("cw%s%d_%-3d %s%d_%-3d vss 0.5f" % (prefix, k, j, prefix, k, j))
     out.append(".ends dac")
     path = os.path.join(here, "dac.spice")
     with open(path, "w") as f:

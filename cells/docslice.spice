@@ -10,11 +10,11 @@
 * loop probe between fbn and S.
 * ============================================================================
 .subckt docslice vdd vss inp inn vcm ibias test clk code6 code5 code4 code3 code2 code1 code0 out drvoff
-xbias  vdd vss ibias nb pb                                      bias
+xbias  vdd vss ibias nb                                      bias
 xtsw   vdd vss inp inn vcm test clk drvoff                      testsw
 xpre   vdd vss inp inn nb D1 D2 P1 P2 S                         preamp
 xsh    vdd vss D1 D2 S G1 G2 nb S                               shunt
-xdac   vdd vss S nb pb code6 code5 code4 code3 code2 code1 code0 G1 G2 dac
+xdac   vdd vss S nb code6 code5 code4 code3 code2 code1 code0 G1 G2 dac
 xs2    vdd vss P1 P2 nb o1                                      stage2
 xob    vdd vss o1 out                                           outbuf
 .ends docslice

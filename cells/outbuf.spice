@@ -1,19 +1,46 @@
 * ============================================================================
-* outbuf.spice : inverter and hd buffer after the second stage
+* outbuf.spice : current-starved inverter and hd buffer after stage 2
 * ============================================================================
-* The inverter's threshold sits near mid-rail (0.85 V at tt), inside o1's
-* swing at every corner; its gate is the only load on o1 besides stage 2.
-* The hd buf_2 gives out the edges of a standard cell for the logic.
+* A detector can sit at its trip for long stretches, with o1 parked at the
+* inverter's threshold. A plain 1/0.15 : 2.5/0.15 inverter then drew about
+* 48 uA at tt (200 uA at ff 125 C 1.98 V), so the inverter is starved by a
+* long device on each rail, and its switches are long enough for a gain
+* that carries ob through the buf_2's own threshold quickly. On the supply
+* bench's ramp (1 mV in 10 us) the cell adds about 3 uA at the trip,
+* averaged over a clock period, at tt. The buf_2 still draws up to 11 uA
+* (tt) at the single o1 voltage that puts ob at its threshold, and 90 uA at
+* ff 125 C 1.98 V.
 *
-* Node voltages: o1 rests at ~0.45 V or ~1.25 V (ss -40 C and ff 125 C,
-* 1.62 V, either common mode); ob and out are at the rails.
+* Node voltages (op of the whole comparator at its trip, code +0; out loaded
+* by a dfxtp_1 D input; the cell is the same at either common mode):
+*   node        ss -40 C 1.62 V         ff 125 C 1.62 V
+*               CM 0.9    CM 1.1        CM 0.9    CM 1.1
+*   o1          0.69      0.69          0.75      0.75
+*   ob          0.81      0.81          0.81      0.81
+*   a1          1.61      1.61          1.48      1.48
+*   b1          0.01      0.01          0.09      0.09
+*   out         1.62      1.62          1.62      1.62
+* Threshold (ob at vdd/2): o1 = 0.69 V at ss, 0.75 V at ff 1.62 V, 0.79 V at
+* tt, 0.92 V at ff 1.98 V. With the inputs 10 mV apart, o1 sits at 0.14-0.22 V
+* or 1.42-1.47 V, and ob and out within 0.2 mV of the rails.
 * ============================================================================
 .subckt outbuf vdd vss o1 out
 
-* ---------------------------------------------------------------- inverter
-* 1/0.15 against 2.5/0.15: mid-rail threshold, ~2 fF on o1
-xmn   ob  o1  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp   ob  o1  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* ---------------------------------------------------------------- starved inverter
+* rail limiters: gates on the far rail, long and narrow, the pfet at half
+* the nfet's length for its lower mobility; they cap the inverter's own
+* crowbar at 1.3 uA (tt) and 3.3 uA (ff 125 C 1.98 V)
+xmps  a1  vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmns  b1  vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* switches: L 0.25 and 0.5 for output resistance, so the buf_2 sees a fast
+* edge (at L 0.15 it added 7 uA, not 3); 1 against 0.42 for a threshold
+* near 0.8 V (tt); 0.46 um2 of gate on o1, less than the plain inverter.
+* The long pfet pulls the threshold down towards vdd - |Vtp|: on the
+* delay bench the cases with o1 falling come up to 1.5 ns (ss) and 2.7 ns
+* (ff) later than with the plain inverter, none later at tt, and the
+* slowest case, o1 rising, is unchanged or a little faster at every corner
+xmp   ob  o1  a1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn   ob  o1  b1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- buffer
 xbuf  ob  vss vss vdd vdd out sky130_fd_sc_hd__buf_2

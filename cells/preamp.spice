@@ -3,20 +3,21 @@
 * ============================================================================
 * The loads M3/M5 are diodes whose connection runs through NMOS source
 * followers, so D sits a follower Vgs above P: D = vdd - Vsg3 + Vgs_f. A plain
-* PMOS diode would leave D at 0.38 V at ss -40 C 1.62 V, below the pair's
+* PMOS diode would leave D at 0.36 V at ss -40 C 1.62 V, below the pair's
 * need. The pair and the tail sink carry I0 = 24 uA plus the replica's 2 uA;
 * the shunt cell returns its own current to S through its feedback sink.
 *
 * Node voltages (op of the whole comparator at its trip, code +0):
 *   node      ss -40 C 1.62 V       ff 125 C 1.62 V
 *             CM 0.9    CM 1.1      CM 0.9    CM 1.1
-*   S         0.32      0.51        0.45      0.64
-*   P1,P2     0.37      0.37        0.64      0.64
-*   D1,D2     1.20      1.20        1.40      1.40
-*   Vsd M3    0.43      0.43        0.22      0.22
-*   Vds pair  0.88      0.68        0.95      0.76
-* The tail sink keeps Vds >= 0.32 V against a 0.1 V Vdsat. M3/M5 keep only
-* 0.22 V at ff 125 C 1.62 V, under the plan's 0.3 V (design notes).
+*   S         0.32      0.51        0.45      0.65
+*   P1,P2     0.36      0.36        0.66      0.66
+*   D1,D2     1.12      1.12        1.30      1.30
+*   Vsd M3    0.50      0.50        0.32      0.32
+*   Vds pair  0.80      0.61        0.85      0.65
+* The tail sink keeps Vds >= 0.31 V against a Vdsat of 0.09 V (ss) and
+* 0.14 V (ff). M3/M5 keep 0.32 V at ff 125 C 1.62 V, 0.13 V above their
+* Vdsat and above the plan's 0.3 V.
 * ============================================================================
 .subckt preamp vdd vss inp inn nb D1 D2 P1 P2 S
 
@@ -43,22 +44,19 @@ xm3   D1  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xm5   D2  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- level shift
-* followers 4/0.5 at 10 uA, in the substrate: their body effect adds to the
-* shift, which is wanted, and short L keeps their gate load on D small
-xmf1  vdd D1  P1  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf2  vdd D2  P2  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* followers 4/0.5 at 10 uA, each in its own isolated p-well on its source:
+* in the substrate their body effect lifted D and left M3/M5 in triode at
+* 125 C; short L keeps their gate load on D small
+xmf1  vdd D1  P1  P1  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf2  vdd D2  P2  P2  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 uA follower sinks: follower pole well above the diode loop's unity gain
 xms1  P1  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xms2  P2  nb  vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * D-to-P bypass: MOS capacitors (~0.27 pF) carry P with D above the follower
-* pole; 2/2 left the loop at 41 deg of phase margin, 8/4 gives 66-68 deg
+* pole, so the loads answer a large step at once and the delay bench meets
+* its row. The closed loop then overshoots a small current step into D by
+* about 45 % (core bench); the damped versions tried are in the design notes
 xcb1  P1  D1  P1  vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcb2  P2  D2  P2  vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---------------------------------------------------------------- wire estimates
-cw1   D1  vss 3f
-cw2   D2  vss 3f
-cw3   P1  vss 3f
-cw4   P2  vss 3f
-cw5   S   vss 5f
 .ends preamp

@@ -10,14 +10,15 @@
 * Node voltages (op of the whole comparator at its trip, code +0; the
 * stage is the same at either common mode, P1 and P2 follow the loads):
 *   node      ss -40 C 1.62 V   ff 125 C 1.62 V
-*   P1,P2     0.37              0.64
-*   pc        0.11              0.32
-*   a4,a6     1.36              1.30
-*   g7c       0.79              0.73
-*   nc        1.21              1.21
-*   a7,a8     0.31              0.37
-*   o1        0.81              0.81
-* o1 swings from ~0.45 V to ~1.25 V around the inverter's threshold.
+*   P1,P2     0.36              0.66
+*   pc        0.20              0.42
+*   a4,a6     1.35, 1.34        1.21
+*   g7c       0.80              0.71
+*   nc        1.16              1.17
+*   a7,a8     0.29              0.39
+*   o1        0.69              0.75
+* With the inputs 10 mV apart o1 sits at 0.14 V and 1.47 V (ss), 0.22 V and
+* 1.42 V (ff).
 * ============================================================================
 .subckt stage2 vdd vss P1 P2 nb o1
 
@@ -29,30 +30,35 @@ xm6a  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xm6b  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- PMOS cascodes
-* 16/0.5, n-well on the source: no body effect, so M4/M6 keep ~0.2 V of Vsd
-xmc4  g7c pc  a4  a4  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmc6  o1  pc  a6  a6  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16/0.25, n-well on the source: no body effect, so M4/M6 keep >= 0.27 V of Vsd
+xmc4  g7c pc  a4  a4  sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmc6  o1  pc  a6  a6  sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------- NMOS wide-swing mirror
 * M7/M8 8/1 at 32 uA: small gate area keeps the g7c pole high (delay);
-* cascodes 4/0.5 give the gain and keep the o1 drain capacitance small
+* cascodes 6/0.5 give the gain and keep the o1 drain capacitance small
 xm7   a7  g7c vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm8   a8  g7c vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc7  g7c nc  a7  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc8  o1  nc  a8  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc7  g7c nc  a7  vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc8  o1  nc  a8  vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---------------------------------------------------------------- cascode bias
-* pc: PMOS diode at 5 uA and ~12x the cascodes' current density, so
-* vdd - pc exceeds the cascode's Vsg by about one Vdsat of M6
-xmpb  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pc: PMOS diode at 5 uA and ~11x the cascodes' current density, so
+* vdd - pc exceeds the cascode's Vsg by 0.27-0.41 V, ~2 Vdsat of M6
+xmpb  pc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmpn  pc  nb  vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* nc: NMOS diode at 5 uA (a copy of the pc diode's current), ~12x the
-* cascodes' density: a7, a8 sit ~0.3 V up. At L=2 they sat at 0.18 V at
-* ff 125 C, M8 went into triode and the gain fell to 310
-
-xmnb  nc  nc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnp  nc  pc  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* nc: NMOS diode at 5 uA, ~12x the cascodes' density, so a7, a8 sit 0.29-0.39 V
+* up. At L=2 they sat at 0.18 V at ff 125 C, M8 went into triode and the
+* gain fell to 310. 0.55/4 rather than 0.42/4 puts nc 40 mV lower, which
+* shares the margin between M7/M8 (least at -40 C) and their cascodes (125 C)
+xmnb  nc  nc  vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=4 ad=0.16 as=0.16 pd=2.2 ps=2.2
+* nc feed: a 5 uA copy of its own low-density PMOS diode pdn. A copy of the
+* pc diode (0.5/1) left only vdd - nc to a device with ~0.4 V of Vdsat, and
+* it fell into triode at ss 125 C
+xmpd  pdn pdn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpe  pdn nb   vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmnp  nc  pdn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- wire estimates
 cw1   o1  vss 3f

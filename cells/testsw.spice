@@ -11,15 +11,18 @@
 * drvoff (= test, buffered) tells the tester to release its input drivers
 * while the inputs are shorted.
 *
-* Node voltages (hand estimate, test = 1, clock running; the testsw bench
-* gives gs - vcm = 1.52 V at ss -40 C 1.62 V, dipping to 1.34 V while the
-* pump starts, and 1.80 V at ff 125 C 1.98 V):
+* Node voltages: at the trip with test = 0 (op of the whole comparator, code
+* +0) gs, ta and tb sit at vcm. With test = 1 and the 10 MHz clock running
+* (transient of the whole comparator, code +0, inputs on 1 MOhm; low/high of
+* each top plate and mean of gs from 2 to 2.5 us):
 *   node      ss -40 C 1.62 V       ff 125 C 1.62 V
 *             CM 0.9    CM 1.1      CM 0.9    CM 1.1
-*   ta,tb     0.9/2.5   1.1/2.7     0.9/2.5   1.1/2.7
-*   gs        2.45      2.65        2.40      2.60
-*   Vgs sw    1.55      1.55        1.50      1.50
-* R_on of one switch ~0.6 kOhm at ss -40 C (limit 5 kOhm). test = 0: gs = vcm.
+*   ta        0.83/2.49 1.03/2.65   0.72/2.48 0.97/2.68
+*   tb        0.84/2.44 1.09/2.62   0.81/2.45 1.01/2.66
+*   gs        2.39      2.57        2.34      2.55
+*   Vgs sw    1.49      1.47        1.44      1.45
+* gs - vcm dips to 1.25 V (ss) and 1.08 V (ff) at the clock edges. R_on of
+* one switch 0.37 kOhm (ss) and 0.51 kOhm (ff) (limit 5 kOhm).
 * ============================================================================
 .subckt testsw vdd vss inp inn vcm test clk drvoff
 
@@ -76,4 +79,7 @@ xd4   drvoff drvb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 cw1   gs  vss 3f
 cw2   ta  vss 2f
 cw3   tb  vss 2f
+* inputs: pins to the switches and the pair, ~50 um of metal each
+cw4   inp vss 5f
+cw5   inn vss 5f
 .ends testsw

@@ -65,42 +65,6 @@ class TianTests(unittest.TestCase):
                 self.assertAlmostEqual(tian.peak_db(t), 20 * math.log10(0.5), delta=0.01)
                 self.assertLess(20 * math.log10(abs(t[0])), -24)      # 1 kHz: T = 0.05
 
-    def test_phase_margin_two_poles(self):
-        # T = 100 / ((1 + jf/1k)(1 + jf/fp2)): crossing and margin from the poles
-        freqs = [10 ** (2 + k / 50) for k in range(351)]
-        for fp2, pm_min, pm_max in ((1e6, 90.0 - 8, 90.0 - 3), (1e5, 47, 57)):
-            gain = [100 / ((1 + 1j * f / 1e3) * (1 + 1j * f / fp2)) for f in freqs]
-            lo, hi = 1e2, 1e9
-            for _ in range(200):
-                mid = math.sqrt(lo * hi)
-                if 100 / abs((1 + 1j * mid / 1e3) * (1 + 1j * mid / fp2)) > 1:
-                    lo = mid
-                else:
-                    hi = mid
-            want = 180 - math.degrees(math.atan(lo / 1e3) + math.atan(lo / fp2))
-            fc, pm = tian.phase_margin(freqs, gain)
-            self.assertAlmostEqual(fc / lo, 1, delta=0.01)
-            self.assertAlmostEqual(pm, want, delta=0.3)
-            self.assertTrue(pm_min < pm < pm_max)
-
-    def test_phase_margin_read_after_phase_rise(self):
-        # phase rises through 180 deg at high gain, then falls to a lag of 120 deg
-        freqs = [10 ** (3 + k / 20) for k in range(101)]
-        gain = []
-        for f in freqs:
-            mag = 30 if f < 1e6 else 30 * (1e6 / f)
-            ph = min(300.0, 300.0 * math.log10(f / 1e3) / 2) if f < 1e5 else 240.0
-            gain.append(mag * complex(math.cos(math.radians(ph)), math.sin(math.radians(ph))))
-        fc, pm = tian.phase_margin(freqs, gain)
-        self.assertAlmostEqual(fc / 3e7, 1, delta=0.02)
-        self.assertAlmostEqual(pm, 60.0, delta=0.5)
-
-    def test_phase_margin_positive_feedback_fails(self):
-        freqs = [10 ** (2 + k / 10) for k in range(50)]
-        gain = [-10 / (1 + 1j * f / 1e3) for f in freqs]
-        with self.assertRaises(ValueError):
-            tian.phase_margin(freqs, gain)
-
     def test_main_prints_three_levels(self):
         with tempfile.TemporaryDirectory() as d:
             for level, g in ((64, 1e-3), (127, 2e-3), (0, 0.5e-3)):
@@ -127,6 +91,34 @@ class TianTests(unittest.TestCase):
         path = os.path.join(HERE, "cases", "tian_garbled.txt")
         with self.assertRaises(ValueError):
             tian.read_run(path)
+
+    def test_nan_or_inf_fails(self):
+        for name in ("tian_nan.txt", "tian_inf.txt"):
+            with self.assertRaises(ValueError):
+                tian.read_run(os.path.join(HERE, "cases", name))
+
+    def test_nan_run_fails_the_script(self):
+        with tempfile.TemporaryDirectory() as d:
+            for level in (64, 127, 0):
+                write_runs(d, level, FREQS, lambda f: 1e-3 + 0j, lambda f: 1e-3 + 0j,
+                           lambda f: 1e-3 + 0j)
+            with open(os.path.join(HERE, "cases", "tian_nan.txt")) as src:
+                nan_rows = src.read()
+            with open(os.path.join(d, "tian_i127"), "w") as out:
+                out.write(nan_rows)
+            out = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "tailfb_post.py")],
+                                 env=dict(os.environ, SIGNOFF_DIR=d), capture_output=True, text=True)
+            self.assertNotEqual(out.returncode, 0)
+            self.assertIn("not finite", out.stderr)
+
+    def test_undefined_gain_fails(self):
+        # v(S) = 0 in the voltage run: Tv has no value
+        vrun = ([1e3, 1e4], [0j, 0.5 + 0j], [-0.5 + 0j, -0.5 + 0j], [0j, 0j])
+        irun = ([1e3, 1e4], [0j, 0j], [0j, 0j], [0.5 + 0j, 0.5 + 0j])
+        with self.assertRaises(ValueError):
+            tian.loop_gain(vrun, irun)
+        with self.assertRaises(ValueError):
+            tian.peak_db([])
 
 
 if __name__ == "__main__":

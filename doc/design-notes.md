@@ -1,0 +1,263 @@
+# docslice design notes
+
+Design failures met while building the whole circuit and closing its
+corners, with their cause and fix, and each attempt at a limit that was
+missed. Figures are from the
+schematic (kind models) at the corner named, run by `signoff sim
+signoff/docslice.toml BENCH --corner C` unless said otherwise.
+
+## 1. Failures and fixes
+
+### 1.1 Stage 2 without a bias for its NMOS cascode
+The first stage-2 cut took its NMOS cascode bias from pb, which is not a
+port of the cell, so the node floated and o1 sat at the supply. The nc diode
+is now fed by a PMOS copy of the pc diode's current, inside the cell.
+
+### 1.2 DC sweeps that did not converge
+With both cascodes on o1, every point of a DC sweep of the input fell back
+on dynamic gmin stepping (about 1700 Newton iterations a point, 3 s), so a
+bisection or sweep per trim level would have taken over an hour a corner.
+Removing the NMOS cascode alone brought a point to ~100 iterations. A
+long-L NMOS mirror (12/6) in its place kept the stage-2 gain at 466 but put
+~1.3 pF of gate on g7c, and the delay bench then gave 12-23 ns at every
+corner against 2.5-4.4 ns before. The cascoded stage was restored. The DC
+benches instead close a servo loop in the bench from o1 back to the
+differential input (1 V/V), so each DC point sits at the trip point: one
+sweep of the level index gives all 128 offsets (3.3 min at tt then; with the servo checks of R3.5, two more ops a level, about 6 min). A servo
+taken from out (through the inverter and buffer, loop gain ~1e7) still fell
+back on gmin stepping at every point.
+
+### 1.3 Level-shifted diode loops at 41 deg of phase margin
+The D-to-P bypass capacitors of the preamp loads were 2/2 MOS devices
+(~34 fF); the lshift bench gave 41 deg for both load loops at tt. At 8/4
+(~0.27 pF) it gives 68 deg at tt and 66 deg at ss. The sense diode's
+bypass went from 1/1 to 4/2 for the same reason.
+
+### 1.4 Sense diode out of saturation
+The shunt cell's sense follower was 1/0.5 at 5 uA, twice the preamp
+followers' current density, so F sat 0.05-0.2 V above D (1.52-1.67 V at
+tt) and the sense PMOS had 0.13-0.28 V across it. The fed-back current was
+then 1.14x the intended one at 27 C and 1.59x at 125 C, which held the
+pair's gm up while the shunts' fell. The follower is now 4/0.5.
+
+### 1.5 Offset shift over the common mode at ss (cm_shift, limit 1.5 mV)
+From CM 0.9 to 1.1 V at ss -40 C both full-scale offsets moved towards
+zero by the same amount, so the centre stayed and the trim gain fell (5.9 %
+at ss, 3.6 % at tt, 2.4 % at ff). An op at code +63 at both common modes
+split the fall in two. The pair's current rose 5 % (gm1 +4.6 %) as S rose
+0.2 V, from the length modulation of the tail sink. The shunts' differential
+current fell 3.3 %: the replica takes the Gr source's current less the
+string's, so the source's 0.8 % fall and the string sink's 1.2 % rise made
+2.6 % less replica current, and the shunt gates fell 3.3 mV against S.
+
+| attempt | change | cm shift at ss |
+|---|---|---|
+| 1 | as first built (tail 78/4, Gr source 24/4, string sink 6/4) | 1.59 mV |
+| 2 | Gr source 48/8 and string sink 12/8 | 1.76 mV, reverted |
+| 3 | tail sink 156/8 | 1.17 mV, but the sink gave 30 uA, not 26 |
+| 4 | tail sink as two 156/4 in series, to mirror the L=4 reference better | 1.53 mV, reverted |
+| 5 | tail sink 134/8 (26 uA) | 1.41 mV, kept |
+
+An L=8 sink mirrors the L=4 reference (bias cell) with a ratio 17 % higher
+than W/L says, and with its own temperature dependence. The stiffer tail
+also costs the trim step's tempco: the lsb bench at ss gave -6.3 / +7.3 %
+with the 78/4 tail, -8.3 / +10.4 % with 156/8, -7.5 / +8.0 % with the
+stack and -8.0 / +10.0 % with 134/8 (2.1). With the 78/4 tail the pair
+current followed S over temperature and leaned against the rise of the
+step. The 134/8 tail is kept, since it meets a locked row and the tempco
+row is missed either way.
+
+
+### 1.6 Function bench: wrong level in the tester
+The tester turned the shifted-out code back into a level with the
+level-to-code map, which is not its own inverse, so every window would have
+loaded the wrong level. It now has a separate level_of().
+
+### 1.7 Function bench: shifted-out code off by one bit
+The adc_bridge on the clock had a band between its two thresholds, so some
+edges passed through x, and Verilog counts 0 -> x -> 1 as two rising edges:
+bit 6 was captured twice. The bridge now has one threshold (vdd/2) and the
+tester counts only clean rising edges.
+
+### 1.8 Function bench: run voided by the Icarus shim at ff
+With a d_cosim delay of 100 ps, one of two ff runs stopped with "time
+reversal ... in Icarus Shim VPI" at 17.7 us: d_cosim cut an accepted step
+back to the event, and the cut step was shortened again, behind the time
+that Icarus had reached. The shim cannot step back. With a delay of 1 ns
+(a flop and its wire) both ff runs passed; this makes the error rarer, and
+nothing rules it out.
+
+### 1.9 Faults in the bench scripts
+Each voided a run and was mended in the bench. The tail-feedback deck named
+its files tian_v$lvl.txt, which ngspice reads as the variable lvl.txt; the
+files are now tian_vL. The drift deck echoed a vector after `destroy all`
+had removed it; the values are now kept in shell variables. The
+temperature-check rows were refused because the one-device deck never uses
+{vdd}; the rows now say why in their reason. A control variable named temp
+clashes with `option temp`, and `<` or `>` inside `let` are read as
+redirection, so the decks use other names and `lt`, `gt`.
+
+### 1.10 Delay at ff after the tail change
+After the tail sink went to 134/8 (1.5) the delay bench at ff went from
+5.1 to 7.4 ns, over the plan's 7 ns schematic budget at that corner but
+within the 10 ns row. The cause is not traced yet; the wider sink adds
+drain capacitance on S, which the one-input step moves. With the followers in
+their own p-wells (1.11) it fell to 5.5 ns on the schematic, and it is
+7.4 ns at ff with the extracted core; the cause was not traced further.
+
+### 1.11 Loads and sense PMOS in triode when hot
+At ff 125 C 1.98 V the loads M3/M5 and the sense PMOS kept 0.18 V of Vsd
+against 0.22 V of Vdsat: the followers sat in the substrate, and their body
+effect lifted D, most at high supply. In triode the followers' threshold
+mismatch reaches the input at the hot end alone, and the drift bench missed
+its row at ff (-2.62 mV, sample 6 of 10). Each follower (xmf1, xmf2, xmff,
+still nfet_01v8) now sits in its own isolated p-well tied to its source. The
+drift bench then gave 0.75 mV at tt, 0.88 mV at ss and 0.75 mV at ff (worst
+of 10 samples, before the DAC change of 2.1). The sat bench (own row
+sat_margin, at least 0.1 V of Vds - Vdsat for every biased device at codes
++0 and +-63, CM 0.9 and 1.1 V, -40, 27 and 125 C) keeps the case: the loads
+now keep 0.13 V at 125 C.
+
+### 1.12 Tail feedback returning too much current
+The PMOS mirror of the sense current (xmpf, xmpo, 1/0.5) ran at unlike Vsd,
+0.44 V against 1.15 V at tt, and L = 0.5 gave it a large length
+modulation. The fbratio bench (sinks' current against the shunt cell's
+current into S) gave +4.0 to +7.8 % at tt after 1.11 (+7.8 to +26 % before
+it). At 4/2 the same bench gives -0.8 to +1.2 % at tt, -1.4 to +0.7 % at ss
+and -0.3 to +1.7 % at ff, over -40 to 125 C and codes +0 and +-63 (own row
+fb_return, +-3 %). F now sits 0.07 to 0.14 V below D, which the copies'
+L = 4 makes harmless.
+
+### 1.13 Saturation margins found by the sat bench
+The first run of the sat bench missed its row in stage 2 and the DAC:
+- nc feed (a 0.5/1 PMOS copy of the pc diode): -0.21 V at ss 125 C, from
+  its ~0.4 V of Vdsat. It is now a copy of its own PMOS diode at low density
+  (8/2 at 5 uA).
+- string source (a pb mirror into the top tap): 0.02 to 0.04 V at ss 125 C,
+  CM 1.1 V. It is now a copy of a local diode at a third of pb's density
+  (40/4 at 2 uA). That diode's nb sink at L=4 sat at ~1 V of drain against
+  the reference diode's 0.6 V, and its current rose 2.2 % from 27 to 125 C:
+  the trim step's tempco went to -2.9 / +7.6 % at tt. At L=8 the current
+  fell 1.9 %; the sink is now 8/6, within 1 % from -40 to 125 C. The bias
+  cell's pb branch then fed nothing and is removed (10 uA).
+- M4/M6 at -40 C (0.09 V) against the pc diode's sink at ss -40 C (0.03 V):
+  at 1.62 V the window between them was empty with the cascodes at L = 0.5.
+  The cascodes went to 16/0.25, whose threshold is ~0.13 V lower, and the pc
+  diode to 0.9/1. Stage-2 gain stays 1180 to 1550 (own row, >= 400).
+- NMOS cascodes xmc7/xmc8 at 125 C (0.07 to 0.08 V): 6/0.5 in place of 4/0.5,
+  and the nc diode at 0.55/4.
+The row's worst is now 0.109 V (ss), 0.124 V (tt and ff).
+
+### 1.14 Offset shift over the common mode after the DAC change
+With the replica moved to the bottom of the string (2.1) the cm bench gave
+1.97 mV at ss (limit 1.5). An op at code +63, CM 0.9 and 1.1 V, showed the
+shunts' currents falling 4 % as S rose 0.2 V under a fixed D: their length
+modulation at L = 2. The pair current rose 1 % and the string current fell
+1 %. The shunt units, their sense copies and the replica units went from
+0.5/2 to 1/4, and the string unit from l = 0.52 to 0.45 to bring the step
+back to ~0.43 mV: 1.33 mV at ss.
+
+### 1.15 Output inverter crowbar at the trip
+A detector sits at its trip for long stretches, with o1 parked at the
+inverter's threshold. The plain 1/0.15 : 2.5/0.15 inverter then drew about
+48 uA at tt, and the supply bench, once it ramped the input slowly across the
+trip, gave 190.6 uA at tt (159.6 uA at +-50 mV). The inverter is now starved
+by a long device on each rail, with longer switches so that ob still crosses
+the buf_2's threshold quickly: 160.8 uA at the trip at tt.
+
+### 1.16 The offset servo and the starved inverter
+The DC benches held o1 at vdd/2 with their offset servo. With the starved
+inverter the digital trip lies where o1 is at the inverter's threshold (0.69
+to 0.92 V), and the servo check of R3.5 voided drift sample 9 at ff, -40 C:
+out stayed low 0.1 mV above the servo's offset. The servo now holds the
+inverter's output ob at mid-supply, which is the buf_2's threshold; every
+check then passed.
+
+## 2. Limits missed and their attempts
+
+### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
+LSB(T)/LSB(27 C) - 1 at -40 / 125 C from the lsb bench (offsets at levels 0
+and 127):
+
+| attempt | change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | as first built (sense follower 1/0.5) | -4.2 / -7.3 % | -5.6 / -3.2 % | -2.2 / -11.7 % |
+| 2 | sense follower 4/0.5 (1.4) | -5.2 / +5.1 % | -6.3 / +7.3 % | -3.9 / +1.4 % |
+| 3 | tail sink 134/8 (1.5), for the CM shift | -6.9 / +7.7 % | -8.0 / +10.0 % | -5.5 / +3.8 % |
+| - | followers in their own p-wells (1.11), mirror 4/2 (1.12) | -7.5 / +12.1 % | -8.4 / +12.7 % | -6.3 / +10.7 % |
+| 4a | replica at the bottom of the string, 8 units | +4.5 / -1.6 % | +3.3 / 0.0 % | +5.9 / -3.6 % |
+| 4b | the same with 4 units | +3.5 / +1.5 % | +3.0 / +2.1 % | +4.2 / +0.1 % |
+| 4c | 4b with 1/4 units and l = 0.45 string units (1.14) | +1.6 / +3.6 % | +1.2 / +3.8 % | +1.8 / +3.1 % |
+| 4d | 4c with the string source of 1.13 (local diode, sink 8/6) | +1.9 / +1.4 % | +1.3 / +2.0 % | +2.3 / +0.8 % |
+
+Attempts 1 to 3 are those of the first circuit. Attempt 4 works at the
+cause. The step is ΔI/gm1 with ΔI = 4 k Vov_c d in the shunts (k = μCox W/2L,
+d the gate step, Vov_c the shunts' overdrive at the code centre) and gm1 in
+moderate inversion, falling nearly as 1/T. With the replica at the top tap
+(Gr = the highest tap, string hung below) Vov_c = Vov_r - 63.5 delta, so
+ΔI = 4 d (sqrt(k I_r) - 63.5 delta k): the second term falls with mobility
+(T^-1.5) and is subtracted, so ΔI fell slower than T^-0.75 and the step
+rose by 11 to 13 % at 125 C, with the string's +2.8 % on top. With the
+replica at the bottom tap, carrying the whole string current,
+Vov_c = Vov_r + 63.5 delta and the term adds: ΔI then falls about as fast
+as gm1. Its weight is the ratio of 63.5 delta to the replica's overdrive,
+set by the number of replica units: eight over-compensated (4a), four
+(4b to 4d) leave a small bow with both ends above 27 C. The drift bench then
+gave at most 0.48 mV over 10 samples at each corner (4d, extracted core).
+
+### 2.2 Headroom of the loads at ff 125 C
+Closed by 1.11: the loads keep 0.13 V of Vds - Vdsat at 125 C at every
+corner (sat bench).
+
+### 2.3 Phase margin of the sense loop
+The lshift bench read each level-shifted loop's margin from a Bode plot of
+the opened loop. With the sense diode's loop opened, F is high-impedance and
+the rest of the circuit still closes the tail-feedback loop, so the opened
+loop is itself regenerative and its Bode margin proves nothing. The bench is
+replaced by the core bench, which steps a small current into D1, D2 and F
+with every loop closed and reads the overshoot (locked row
+core_loop_overshoot for the drawn core, own row on the schematic).
+
+### 2.4 Closed-loop overshoot of the level-shifted loads (core bench, limit 10 %)
+The core bench steps 0.4 uA into D1 and D2, and the sense copies' current
+into F, with every loop closed and the inputs at the trip. As built, the
+D-to-P bypass capacitors (8/4) gave 44.6 to 50.8 % on D1 and D2 and the
+F-to-PF bypass 32 to 38 % on F, at every corner and code. A hand model of
+the loop, with C_D and C_P the capacitances of D and P to ground, b the
+bypass, gm3 the load and a the follower, gives the current-to-voltage
+response
+
+    Z(s) = (a + s(b + C_P)) / (s^2 (C_D (b + C_P) + b C_P) + s (C_D a + gm3 b) + gm3 a)
+
+which is first order when C_P is zero and overshoots through the bypass's
+zero a/(b + C_P) when it is not; C_P is the gates of M3 and of stage 2's
+M4/M6. The sense loop's capacitor moved from F-to-PF to F-to-vss: F then
+settles with no overshoot (0.03 %), and the delay is unchanged. For D1 and
+D2 every damped version tried missed the delay row at ff, in its slowest case
+(code +63, out falling), where the load on the weak shunt's side is left with
+about 2 uA during the underdrive and recovers slowly. Figures at ff on the
+schematic, core bench worst and delay bench worst (limit 10 ns):
+
+| attempt | change | overshoot | delay |
+|---|---|---|---|
+| as built | D-to-P bypass 8/4, F-to-PF bypass 4/2 | 45.9 % | 5.5 ns |
+| 1 | both capacitors to vss (8/4, 4/2) | 2.1 % (6.5 % at ss) | 14.2 ns |
+| 2 | 4/4 to vss and 4/4 D-to-P | 19.9 % | 9.0 ns |
+| 3 | 4/4 to vss, followers 8/0.5 at 20 uA | 4.6 % | 12.1 ns |
+| 4 | 3 with a 2/4 D-to-P bypass | 8.2 % | 12.3 ns |
+| 5 | loads and stage-2 copies at half width, 3/4 to vss | 5.9 % | 11.8 ns |
+| 6 | 5 with 4/4 to vss, 4/4 D-to-P, follower sinks 15/2 | 1.0 % | 13.7 ns |
+| 7 | 2 with followers at 20 uA | 5.8 % | 11.8 ns |
+| 8 | 8 uA bleed sources into D, loads 4/0.5, no capacitor | 29.6 % | 11.4 ns |
+| 9 | 8 with 2/4 to vss | 3.4 % | 11.6 ns |
+| 10 | separate followers for M3 (5 uA) and for stage 2 (8 uA), with 8 | 13.4 % | 12.8 ns |
+| 11 | separate followers, M3's at 10 uA, stage 2's at 5 uA with the bypass | 23.3 % | 16.1 ns |
+| 12 | 11 with M3's follower at 15 uA | 17.7 % | 17.0 ns |
+
+The delay row was met before and is locked, so the loads keep the bypass
+(attempt "as built", with the sense loop's capacitor to vss): the core rows
+(core_loop_overshoot on the extracted core, core_overshoot_schematic on the
+schematic) stay open in the pending list with these attempts. The next
+attempt is a faster recovery of the starved load, for example a small fixed
+sink on each D that keeps its load above a few uA at full-scale code, paid
+for from the supply margin.
