@@ -253,11 +253,46 @@ schematic, core bench worst and delay bench worst (limit 10 ns):
 | 10 | separate followers for M3 (5 uA) and for stage 2 (8 uA), with 8 | 13.4 % | 12.8 ns |
 | 11 | separate followers, M3's at 10 uA, stage 2's at 5 uA with the bypass | 23.3 % | 16.1 ns |
 | 12 | 11 with M3's follower at 15 uA | 17.7 % | 17.0 ns |
+| 13 | as built with a D-to-P bypass of 16/8 (~1.1 pF) | 27.5 % | 8.0 ns |
+| 14 | as built with a D-to-P bypass of 24/10 (~2 pF) | 23.6 % | 11.9 ns |
 
 The delay row was met before and is locked, so the loads keep the bypass
 (attempt "as built", with the sense loop's capacitor to vss): the core rows
-(core_loop_overshoot on the extracted core, core_overshoot_schematic on the
-schematic) stay open in the pending list with these attempts. The next
+(core_loop_overshoot in docslice_core and core_overshoot in docslice, both
+on the extracted core: 48.9 % at ss) stay open in the pending list with
+these attempts. The next
 attempt is a faster recovery of the starved load, for example a small fixed
 sink on each D that keeps its load above a few uA at full-scale code, paid
 for from the supply margin.
+
+## 3. Corner crossings
+
+`make crossings` runs each block's shortest bench at the crossings that the
+specification's ranges allow (benches/crossings.toml): slow and cold (ss,
+-40 C, 1.62 V, which is the ss corner), fast and hot at low supply (ff_hot_low,
+125 C, 1.62 V), fast and hot at high supply (ff, 125 C, 1.98 V), and the
+passives against the transistors (ss_res_low: ss -40 C 1.62 V with res and cap
+low; ff_res_high: ff 125 C 1.98 V with res and cap high). The run below is on
+this revision's circuit, the core extracted from its layout (preamp and
+shunt) and the other blocks on the schematic, nominal devices; it took about
+15 minutes on eight cores. Worst figure of each row at each crossing:
+
+| row | limit | ss | ff_hot_low | ff | ss_res_low | ff_res_high |
+|---|---|---|---|---|---|---|
+| testsw, dr1_test_short | <= 0.2 mV | 0.009 | 0.016 | 0.009 | 0.009 | 0.009 |
+| sat, sat_margin | >= 0.1 V | 0.109 | 0.117 | 0.123 | 0.104 | 0.115 |
+| fbratio, fb_return | +-3 % | -1.40 | +1.22 | +1.76 | -1.34 | +1.60 |
+| core, core_overshoot | <= 10 % | 49.1 | 43.8 | 42.9 | 48.2 | 43.4 |
+| tailfb, loop gain | <= -6 dB | -24.7 | -24.8 | -24.6 | -25.9 | -23.6 |
+| stage2, gain | >= 400 | 1108 | 906 | 1241 | 1185 | 1202 |
+| dacsettle | <= 1000 ns | 504 | 395 | 396 | 450 | 488 |
+| lsb, dr5_lsb_tempco | +-5 % | +1.9 | +1.4 | +2.4 | +2.7 | +4.1 |
+| cm, cm_shift | <= 1.5 mV | 1.04 | 0.64 | 0.45 | 0.65 | 0.68 |
+| delay | <= 10 ns | 6.0 | 6.0 | 7.4 | 5.8 | 6.0 |
+
+Every row holds at every crossing but the core's overshoot, which misses at
+all of them as at the sign-off corners (2.4). The trim step's tempco comes
+closest to its limit with the resistors high at the fast hot corner (+4.1 %
+at 125 C), and the saturation margin with the resistors low at the slow cold
+corner (0.104 V, the stage-2 NMOS cascode xmc7 at 125 C). The start-up bench was not
+run at the crossings; it runs at the three sign-off corners in CI.
