@@ -173,7 +173,8 @@ rows still open are listed with their figures in ``signoff/pending``.
      - the pending list had no rows for the corner crossings or the
        datasheet
      - low
-     - both listed as parts until built; crossings run by
-       ``make crossings``
+     - the datasheet stands in the pending list as a part not built; the
+       crossings are run by ``make crossings`` and recorded in the design
+       notes, section 3
      - ``signoff/pending``
      - held

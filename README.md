@@ -74,4 +74,89 @@ The search runs on the level index i = 0 to 127, which orders the offsets
 decisions waits 20 clocks (2 us at 10 MHz) and keeps its bit while out is
 low, so the offset left after trim lies in [0, one step).
 
-@@RESULTS@@
+## 2. Results
+
+The table gives each row of the specification's locked limits with its worst
+figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
+ff 1.98 V 125 C, res and cap low) and the mismatch samples that the row
+names. Every figure comes from the `.ci/run` of commit 9d076e3 in a clean
+clone (`signoff run signoff/docslice.toml` and `signoff run
+signoff/docslice_core.toml`); the commits after it change documents and
+the wording of the pending list only. The
+preamp and the shunt cell are simulated from their extracted layout
+(capacitance) in every bench, and the other blocks from their schematics;
+signoff marks such mixed runs "on the schematic" in its table, and its notes
+list the blocks that had no layout. Rows not met are listed with their
+reasons in `signoff/pending`.
+
+| row | limit | worst | where | core netlist | state |
+|---|---|---|---|---|---|
+| SAR code within one step of the optimum, tt, 4 samples | <= 1 LSB | 1 | tt sample 2 | extracted core | met |
+| the same at every corner, 2 samples | <= 1 LSB | 1 | tt sample 2 | extracted core | met |
+| wrong decisions and shifted-out code, every corner | 0 | 0 | all | extracted core | met |
+| offset after trim, 27 C, tt, 4 samples | +-0.5 mV | 0.377 mV | tt sample 4 | extracted core | met |
+| untrimmed offset sigma, 10 samples (reported) | none | 5.10 mV | tt | extracted core | reported |
+| trim reach up / down | >= 20 mV | 22.25 / 22.27 mV | ff | extracted core | met |
+| steps of the wrong sign | 0 | 0 | all | extracted core | met |
+| trim step | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | extracted core | met |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.411 mV | tt sample 2 | extracted core | met (stretch 1 mV met) |
+| offset shift, CM 0.9 to 1.1 V, full scale | <= 1.5 mV | 1.04 mV | ss | extracted core | met |
+| delay, 10 mV overdrive after 100 mV | <= 10 ns | 7.40 ns | ff | extracted core | met (stretch 5 ns missed) |
+| supply current at the trip, full-scale code, tt | <= 220 uA | 149.8 uA | tt | extracted core | met |
+| tail-feedback loop gain, peak | <= -6 dB | -24.6 dB | ff | extracted core | met |
+| start-up failures, fast and slow supply ramps, test mode | 0 | 0 | all | extracted core | met |
+| outputs unknown after reset (Icarus) | 0 | 0 | | RTL | met |
+| model against transistors | +-0.3 mV | | | | model not built |
+| logic bench around the model, flow slack and violations | | | | | not built |
+
+The project's own rows, from the design review:
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| DR1 residual input difference in test mode | <= 0.2 mV | 0.0094 mV | ff | met |
+| R3.4 closed-loop overshoot of D1, D2 and F (core bench) | <= 10 % | 49.1 % | ss | missed (pending) |
+| DR2 extra output transitions per step | 0 | 0 | all | met |
+| DR5 trim step at -40 and 125 C against 27 C | +-5 % | +2.4 % | ff | met |
+| DR6 stage-2 gain | >= 400 | 1108 | ss | met |
+| DR7 DAC settling at ss, CM 0.9 V | <= 1000 ns | 504 ns | ss | met |
+| R3.2 feedback current against the shunt cell's current | +-3 % | +1.76 % | ff | met |
+| R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.109 V | ss | met |
+
+The core alone (`signoff/docslice_core.toml`): zero DRC errors in KLayout's
+and Magic's rules, LVS match for both cells, capacitance extracted (preamp
+3219 um^2, shunt 1128 um^2), and the row core_loop_overshoot missed: 49.1 % at ss on D1 and D2 (limit 10 %; the sense node F settles without overshoot). The loads keep the D-to-P bypass that holds the delay row; the sixteen versions tried are in the design notes, section 2.4.
+
+The corner crossings outside CI (slow and cold, fast and hot at 1.62 and
+1.98 V, resistors against transistors) are recorded in the design notes,
+section 3: every row holds at each of them but the core's overshoot.
+
+## 3. Use
+
+Set up and run the main job, a trim of ten mismatch samples at the typical
+corner by the search's own rule (the drift bench), which builds the cells,
+the logic and the core's layout first and prints each sample's code and its
+offset before and after trim:
+
+    make trim
+
+Run the project's own tests:
+
+    make test
+
+Both need ngspice 45 with d_cosim, Icarus Verilog, Magic with the sky130A
+PDK, and `signoff`, the project's sign-off command, which is installed on
+the machine and is not part of the project. `.ci/run` builds everything,
+runs `signoff run` on each configuration in `signoff/` and then the tests.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`, with its reason. `make crossings` runs the corner
+crossings, and `make layout-png` redraws `doc/core_layout.png`.
+
+## 4. Documents
+
+The datasheet is not written yet. `doc/design-notes.md` keeps each design
+failure met and each attempt at a missed limit; `doc/design_review.rst` is
+the design review table. `doc/core_layout.png` (generated by
+`layout/core_png.py`) shows the drawn core: the preamp on the left, with the
+input pair in its common-centroid row and the followers in their own
+pockets, and the shunt cell on the right.

@@ -28,6 +28,8 @@ taken from out (through the inverter and buffer, loop gain ~1e7) still fell
 back on gmin stepping at every point.
 
 ### 1.3 Level-shifted diode loops at 41 deg of phase margin
+The margins here were read on a Bode plot, which 2.3 shows to be no
+stability result; the closed-loop figures are in 2.4.
 The D-to-P bypass capacitors of the preamp loads were 2/2 MOS devices
 (~34 fF); the lshift bench gave 41 deg for both load loops at tt. At 8/4
 (~0.27 pF) it gives 68 deg at tt and 66 deg at ss. The sense diode's
@@ -234,8 +236,7 @@ zero a/(b + C_P) when it is not; C_P is the gates of M3 and of stage 2's
 M4/M6. The sense loop's capacitor moved from F-to-PF to F-to-vss: F then
 settles with no overshoot (0.03 %), and the delay is unchanged. For D1 and
 D2 every damped version tried missed the delay row at ff, in its slowest case
-(code +63, out falling), where the load on the weak shunt's side is left with
-about 2 uA during the underdrive and recovers slowly. Figures at ff on the
+(code +63, out falling). Figures at ff on the
 schematic, core bench worst and delay bench worst (limit 10 ns):
 
 | attempt | change | overshoot | delay |
@@ -255,15 +256,17 @@ schematic, core bench worst and delay bench worst (limit 10 ns):
 | 12 | 11 with M3's follower at 15 uA | 17.7 % | 17.0 ns |
 | 13 | as built with a D-to-P bypass of 16/8 (~1.1 pF) | 27.5 % | 8.0 ns |
 | 14 | as built with a D-to-P bypass of 24/10 (~2 pF) | 23.6 % | 11.9 ns |
+| 15 | 1 with a 4 uA sink on each D (loads 10/0.5 at 20 uA) | 5.9 % | 13.2 ns |
+| 16 | 2 with the same sinks | 24.4 % | 9.3 ns |
 
 The delay row was met before and is locked, so the loads keep the bypass
 (attempt "as built", with the sense loop's capacitor to vss): the core rows
 (core_loop_overshoot in docslice_core and core_overshoot in docslice, both
 on the extracted core: 48.9 % at ss) stay open in the pending list with
-these attempts. The next
-attempt is a faster recovery of the starved load, for example a small fixed
-sink on each D that keeps its load above a few uA at full-scale code, paid
-for from the supply margin.
+these attempts. Keeping the starved load above 6 uA (15, 16) did not
+speed up the slow case, so its cause under damping is not found yet; a
+transient of that case showed o1 slewing at about 0.1 V/ns from its rail
+once P1 - P2 had settled at +10 mV.
 
 ## 3. Corner crossings
 
