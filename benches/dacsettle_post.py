@@ -15,9 +15,11 @@ next, linear). Prints settle_ns for each step. A step with no sample
 outside the band (no step seen) or one that does not settle within its
 3 us fails the script.
 """
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
 
 NAME = "dacsettle_wave.txt"
 STEPS = (3e-6, 6e-6, 9e-6)
@@ -27,29 +29,7 @@ FINAL = 100e-9
 
 def read_wave(path):
     """Time, d and delta from a wrdata file of two vectors."""
-    t, d, delta = [], [], []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            cols = line.split()
-            if not cols:
-                continue
-            if len(cols) != 4:
-                raise ValueError("%s:%d: expected 4 columns, found %d" % (path, n, len(cols)))
-            try:
-                x = [float(c) for c in cols]
-            except ValueError:
-                raise ValueError("%s:%d: not a number" % (path, n)) from None
-            if not all(math.isfinite(c) for c in x):
-                raise ValueError("%s:%d: value not finite" % (path, n))
-            if x[0] != x[2]:
-                raise ValueError("%s:%d: time columns differ" % (path, n))
-            if t and x[0] <= t[-1]:
-                raise ValueError("%s:%d: time does not rise" % (path, n))
-            t.append(x[0])
-            d.append(x[1])
-            delta.append(x[3])
-    if len(t) < 2:
-        raise ValueError("%s: no data" % path)
+    t, d, delta = wrdata.read_two(path)
     if t[-1] < STEPS[-1] + HOLD * (1 - 1e-9):
         raise ValueError("%s: ends at %.4g s, before the last step's end" % (path, t[-1]))
     return t, d, delta

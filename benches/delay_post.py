@@ -24,6 +24,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 CASES = [(lvl, cm) for lvl in (64, 127, 0) for cm in ("0.9", "1.1")]
 T_RISE = 0.99e-6
 T_FALL = 2.99e-6
@@ -32,29 +35,7 @@ NO_TRIP_NS = 1000
 
 def read_wave(path):
     """Time, v(inp) and v(out) from a wrdata file of two vectors."""
-    t, vin, vout = [], [], []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            cols = line.split()
-            if not cols:
-                continue
-            if len(cols) != 4:
-                raise ValueError("%s:%d: expected 4 columns, found %d" % (path, n, len(cols)))
-            try:
-                x = [float(c) for c in cols]
-            except ValueError:
-                raise ValueError("%s:%d: not a number" % (path, n)) from None
-            if not all(math.isfinite(c) for c in x):
-                raise ValueError("%s:%d: value not finite" % (path, n))
-            if x[0] != x[2]:
-                raise ValueError("%s:%d: time columns differ" % (path, n))
-            if t and x[0] <= t[-1]:
-                raise ValueError("%s:%d: time does not rise" % (path, n))
-            t.append(x[0])
-            vin.append(x[1])
-            vout.append(x[3])
-    if len(t) < 2:
-        raise ValueError("%s: no data" % path)
+    t, vin, vout = wrdata.read_two(path)
     return t, vin, vout
 
 
