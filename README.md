@@ -79,7 +79,7 @@ low, so the offset left after trim lies in [0, one step).
 The table gives each row of the specification's locked limits with its worst
 figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low) and the mismatch samples that the row
-names. Every figure comes from the `.ci/run` of commit 9d076e3 in a clean
+names. Every figure comes from the `.ci/run` of commit f68d768 in a clean
 clone (`signoff run signoff/docslice.toml` and `signoff run
 signoff/docslice_core.toml`); the commits after it change documents and
 the wording of the pending list only. The

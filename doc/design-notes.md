@@ -262,7 +262,7 @@ schematic, core bench worst and delay bench worst (limit 10 ns):
 The delay row was met before and is locked, so the loads keep the bypass
 (attempt "as built", with the sense loop's capacitor to vss): the core rows
 (core_loop_overshoot in docslice_core and core_overshoot in docslice, both
-on the extracted core: 48.9 % at ss) stay open in the pending list with
+on the extracted core: 49.1 % at ss) stay open in the pending list with
 these attempts. Keeping the starved load above 6 uA (15, 16) did not
 speed up the slow case, so its cause under damping is not found yet; a
 transient of that case showed o1 slewing at about 0.1 V/ns from its rail
