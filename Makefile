@@ -3,9 +3,9 @@
 # ============================================================================
 PYTHON ?= python3
 
-.PHONY: all cells logic test trim reset-test crossings clean
+.PHONY: all cells logic model model-params linearity test trim reset-test crossings clean
 
-all: cells logic build/logic/reset_tb.vvp layout
+all: cells logic build/logic/reset_tb.vvp model layout flow
 
 # ---------------------------------------------------------------- cells
 cells: cells/dac.spice
@@ -18,6 +18,40 @@ include logic.mk
 
 # ---------------------------------------------------------------- layout
 include layout/layout.mk
+
+# ---------------------------------------------------------------- logic flow
+include flow/flow.mk
+
+# ---------------------------------------------------------------- model
+# The model and its check top compile here; the model bench (benches/model.py)
+# runs them at each corner. model-params rewrites the committed tables
+# model/params/CORNER.txt from the bench's nominal fit (no mismatch sample):
+# the bench itself fails when its refit moves a committed table beyond
+# model/fit.py's tolerance, or when a table is missing.
+MODEL_CORNERS := tt ss ff
+
+model: build/model/model_check.vvp
+
+build/model/model_check.vvp: model/docslice_model.sv tb/model_check.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -s model_check -o $@ $^
+
+model-params: all
+	signoff sim signoff/docslice.toml model --corner tt,ss,ff --samples 0 -j 3 \
+	  --out build/signoff/model-params > build/model/model-params.log 2>&1 || true
+	for c in $(MODEL_CORNERS); do \
+	  cp build/signoff/model-params/spec/model/$$c/params_$$c.txt model/params/$$c.txt || exit 1; \
+	done
+
+# full linearity: every level from -40 to 125 C at each corner, from the model
+linearity: model
+	mkdir -p build/linearity
+	for c in $(MODEL_CORNERS); do \
+	  iverilog -g2012 -Wall -s linearity -Plinearity.PARAMS='"model/params/'$$c'.txt"' \
+	    -o build/linearity/$$c.vvp model/docslice_model.sv tb/linearity.sv || exit 1; \
+	  vvp -n build/linearity/$$c.vvp > build/linearity/$$c.txt || exit 1; \
+	done
+	$(PYTHON) model/linearity.py build/linearity $(MODEL_CORNERS) | tee build/linearity/summary.txt
 
 # ---------------------------------------------------------------- reset test
 # Icarus: outputs of docslice_ctrl after reset with unknown inputs

@@ -107,6 +107,7 @@ foreach tc 27 -40 125
   if $tc eq 27
     set off27 = $offt
     echo trim: level $lvl code $code offset untrimmed $offu mV, trimmed $off27 mV at 27 C
+    echo offset_room_mv = $off27
   else
     echo offset_ends_mv = $offt
   end

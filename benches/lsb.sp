@@ -7,7 +7,7 @@ lsb bench: trim step at -40, 27 and 125 C
 * found by bisection at level index 0 (code -63) and 127 (code +63), and
 *   LSB(T) = (offset(0) - offset(127)) / 127.
 * Figures: ratio_dev_pct = 100 * (LSB(T) / LSB(27 C) - 1) for T = -40 and
-* 125 C, in that order.
+* 125 C, in that order; step_mv = LSB(27 C), the mean trim step.
 * The corners carry the res corner with the process: res high at ss and res
 * low at ff (nominal at tt). Each res corner is therefore reached at one
 * process corner only, not at every process corner.
@@ -78,6 +78,8 @@ foreach tc 27 -40 125
 end
 
 * ---------------------------------------------------------------- figures
+let t = 1000*$lsbs[1]
+echo step_mv = $&t
 let t = 100*($lsbs[2]/$lsbs[1] - 1)
 echo ratio_dev_pct = $&t
 let t = 100*($lsbs[3]/$lsbs[1] - 1)

@@ -34,6 +34,7 @@ module docslice_ctrl #(
   logic [CW-1:0] cnt;
   logic [6:0]    lvl;
   logic [6:0]    sr;
+  logic [6:0]    held;
 
   logic       start_rise, settled;
   logic [6:0] trial, kept, next_trial;
@@ -60,6 +61,9 @@ module docslice_ctrl #(
   // comp_s at a decision was sampled SETTLE - 2 clocks after the code changed.
   // A start with test = 0 loads the last seven bits shifted in on sdi, MSB
   // first. After a search sr holds the result, and sdo shows it MSB first.
+  // test falling during a search ends it, with done low, and puts back the
+  // code that the DAC held when the search started: the inputs are no
+  // longer shorted, so the search's trials mean nothing.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start_d <= 1'b0;
@@ -68,11 +72,16 @@ module docslice_ctrl #(
       cnt     <= '0;
       lvl     <= 7'd0;
       sr      <= 7'd0;
+      held    <= 7'd0;
       code    <= 7'd0;
       done    <= 1'b0;
     end else begin
       start_d <= start;
-      if (busy) begin
+      if (busy && !test) begin
+        busy <= 1'b0;
+        cnt  <= '0;
+        code <= held;
+      end else if (busy) begin
         if (settled) begin
           cnt <= '0;
           lvl <= kept;
@@ -93,6 +102,7 @@ module docslice_ctrl #(
         bitn <= 3'd6;
         cnt  <= '0;
         lvl  <= 7'd0;
+        held <= code;
         code <= sm(7'd64);
         done <= 1'b0;
       end else begin

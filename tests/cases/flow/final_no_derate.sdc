@@ -1,0 +1,4 @@
+current_design docslice_ctrl
+create_clock -name clk -period 50.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_load -pin_load 0.2000 [get_ports {done}]

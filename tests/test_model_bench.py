@@ -1,0 +1,226 @@
+# ============================================================================
+# test_model_bench.py : tests of the model bench's log and wave readers
+# ============================================================================
+import importlib.util
+import os
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "benches", "model.py")
+SPEC = importlib.util.spec_from_file_location("model_bench", SCRIPT)
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+HALF = 0.9
+RISE_NS, FALL_NS = 5.0, 7.0
+VOD = 0.01
+
+
+# ---------------------------------------------------------------- logs
+SAMPLE_LOG = """Circuit: model bench: sample tables
+Doing analysis at TEMP = 27.000000
+point untrimmed -40 63 1.234000e-01
+point untrimmed -40 64 -2.500000e-01
+point untrimmed 27 63 3.100000e+00
+level 3.700000e+01
+point trimmed 125 37 -1.000000e-02
+servo_misses 0
+"""
+
+NOMINAL_LOG = """sparse -40 0 2.410000e+01
+sparse -40 127 -2.380000e+01
+source -40 4.100000e-01
+sparse 27 0 2.470000e+01
+source 27 4.300000e-01
+sparse 125 9 -1.500000e+00
+source 125 4.700000e-01
+servo_misses 2
+"""
+
+
+class Points(unittest.TestCase):
+
+    def test_known(self):
+        points, level, misses = bench.parse_points(SAMPLE_LOG)
+        self.assertEqual(points, {("untrimmed", -40, 63): 0.1234, ("untrimmed", -40, 64): -0.25,
+                                  ("untrimmed", 27, 63): 3.1, ("trimmed", 125, 37): -0.01})
+        self.assertEqual(level, 37)
+        self.assertEqual(misses, 0)
+
+    def test_misses_counted_and_no_level(self):
+        points, level, misses = bench.parse_points(NOMINAL_LOG)
+        self.assertEqual(points, {})
+        self.assertIsNone(level)
+        self.assertEqual(misses, 2)
+
+    def test_garbled_point_fails(self):
+        for line in ("point untrimmed 27 1.0e-01", "point untrimmed 27 63 x", "point untrimmed 27 63 1 2"):
+            with self.subTest(line), self.assertRaises(ValueError):
+                bench.parse_points(SAMPLE_LOG.replace("point untrimmed 27 63 3.100000e+00", line))
+
+    def test_missing_servo_count_fails(self):
+        with self.assertRaises(ValueError):
+            bench.parse_points(SAMPLE_LOG.replace("servo_misses 0\n", ""))
+
+    def test_value_out_of_range_fails(self):
+        for value in ("2.5e+02", "-2.5e+02", "nan"):
+            with self.subTest(value), self.assertRaises(ValueError):
+                bench.parse_points(SAMPLE_LOG.replace("3.100000e+00", value))
+
+
+class Sparse(unittest.TestCase):
+
+    def test_known(self):
+        self.assertEqual(bench.parse_sparse(NOMINAL_LOG),
+                         {-40: {0: 24.1, 127: -23.8}, 27: {0: 24.7}, 125: {9: -1.5}})
+
+    def test_none_gives_no_table(self):
+        self.assertEqual(bench.parse_sparse(SAMPLE_LOG), {})
+
+    def test_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            bench.parse_sparse(NOMINAL_LOG.replace("sparse 27 0 2.470000e+01", "sparse 27 2.47e+01"))
+        with self.assertRaises(ValueError):
+            bench.parse_sparse(NOMINAL_LOG.replace("2.470000e+01", "2.47e+0l"))
+
+    def test_out_of_range_fails(self):
+        for value in ("2.5e+02", "-2.5e+02", "nan", "inf"):
+            with self.subTest(value), self.assertRaises(ValueError):
+                bench.parse_sparse(NOMINAL_LOG.replace("2.470000e+01", value))
+
+
+class Source(unittest.TestCase):
+
+    def test_takes_27_in_any_order(self):
+        self.assertEqual(bench.parse_source(NOMINAL_LOG), 0.43)
+        lines = NOMINAL_LOG.splitlines()
+        self.assertEqual(bench.parse_source("\n".join(reversed(lines))), 0.43)
+
+    def test_missing_fails(self):
+        with self.assertRaises(ValueError):
+            bench.parse_source(NOMINAL_LOG.replace("source 27 4.300000e-01\n", ""))
+
+    def test_out_of_range_fails(self):
+        for value in ("1.000000e-02", "1.600000e+00", "-4.3e-01", "nan"):
+            with self.subTest(value), self.assertRaises(ValueError):
+                bench.parse_source(NOMINAL_LOG.replace("4.300000e-01", value))
+
+
+# ---------------------------------------------------------------- DAC table
+class Transfer(unittest.TestCase):
+
+    def read(self, rows):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "dac_27.txt")
+            with open(path, "w") as f:
+                for row in rows:
+                    f.write(" " + "  ".join(row) + " \n")
+            return bench.read_transfer(path, limit=2000)
+
+    def rows(self, levels=range(128)):
+        return [("%.8e" % i, "%.8e" % (150.0 - 2.3 * i)) for i in levels]
+
+    def test_known(self):
+        values = self.read(self.rows())
+        self.assertEqual(len(values), 128)
+        self.assertEqual(values[0], 150.0)
+        self.assertAlmostEqual(values[127], 150.0 - 2.3 * 127, places=9)
+
+    def test_wrong_count_fails(self):
+        for levels in (range(127), range(129)):
+            with self.subTest(len(levels)), self.assertRaises(ValueError):
+                self.read(self.rows(levels))
+
+    def test_level_not_consecutive_fails(self):
+        with self.assertRaises(ValueError):
+            self.read(self.rows([i for i in range(129) if i != 50]))
+
+    def test_garbled_fails(self):
+        rows = self.rows()
+        for bad in (("5.00000000e+00",), ("5.00000000e+00", "1.0", "2.0"), ("5.00000000e+00", "x")):
+            with self.subTest(bad), self.assertRaises(ValueError):
+                self.read(rows[:5] + [bad] + rows[6:])
+
+    def test_out_of_limit_fails(self):
+        rows = self.rows()
+        rows[7] = ("7.00000000e+00", "2.5e+03")
+        with self.assertRaises(ValueError):
+            self.read(rows)
+
+
+# ---------------------------------------------------------------- delays
+def pwl(points, t):
+    for (ta, va), (tb, vb) in zip(points, points[1:]):
+        if ta <= t <= tb:
+            return va if tb == ta else va + (vb - va) * (t - ta) / (tb - ta)
+    return points[-1][1]
+
+
+# the input difference crosses zero 0.909 ns into its 1 ns steps at 1 and 3 us
+T_IN_RISE = 1e-6 + 1e-9 * 0.1 / (0.1 + VOD)
+T_IN_FALL = 3e-6 + 1e-9 * 0.1 / (0.1 + VOD)
+VD = [(0, -0.1), (1e-6, -0.1), (1.001e-6, VOD), (2e-6, VOD), (2.001e-6, 0.1),
+      (3e-6, 0.1), (3.001e-6, -VOD), (4e-6, -VOD)]
+
+
+def out_points(edges):
+    """out, a 1 ns edge to the other rail centred at each time given."""
+    pts, level = [(0, 0.0)], 0.0
+    for t in edges:
+        pts += [(t - 0.5e-9, level), (t + 0.5e-9, 1.8 - level)]
+        level = 1.8 - level
+    return pts + [(4e-6, level)]
+
+
+def grid():
+    """10 ns steps, and 0.03 ns for 40 ns from each input step: 5 and 7 ns
+    are no whole number of steps, so a crossing's error shows."""
+    t = [k * 10e-9 for k in range(401)]
+    for start in (0.99e-6, 2.99e-6):
+        t += [start + k * 0.03e-9 for k in range(1, 1334)]
+    return sorted(set(t))
+
+
+def wave(edges):
+    outs = out_points(edges)
+    t = grid()
+    return t, [pwl(VD, x) for x in t], [pwl(outs, x) for x in t]
+
+
+class Delays(unittest.TestCase):
+
+    def test_crossing_known(self):
+        t = [0.0, 1.0, 2.0, 3.0, 4.0]
+        v = [0.0, 1.0, 4.0, 1.0, 0.0]
+        self.assertAlmostEqual(bench.crossing(t, v, 2.0, True, 0.0), 1 + 1 / 3)
+        self.assertAlmostEqual(bench.crossing(t, v, 2.0, False, 0.0), 2 + 2 / 3)
+        self.assertAlmostEqual(bench.crossing(t, v, 0.8, False, 2.0), 3.2)
+        self.assertIsNone(bench.crossing(t, v, 0.8, True, 2.0))
+        self.assertIsNone(bench.crossing(t, v, 5.0, True, 0.0))
+
+    def test_rise_and_fall_known(self):
+        rise, fall = bench.edge_delays(*wave([T_IN_RISE + RISE_NS * 1e-9, T_IN_FALL + FALL_NS * 1e-9]),
+                                       HALF)
+        self.assertAlmostEqual(rise, RISE_NS, delta=1e-6)
+        self.assertAlmostEqual(fall, FALL_NS, delta=1e-6)
+
+    def test_missing_out_edge_fails(self):
+        for edges in ([], [T_IN_RISE + RISE_NS * 1e-9]):
+            with self.subTest(len(edges)), self.assertRaises(ValueError):
+                bench.edge_delays(*wave(edges), HALF)
+
+    def test_out_edge_after_next_step_fails(self):
+        # rise past the step at 2 us; fall past 3.99 us
+        for edges in ([2.2e-6, T_IN_FALL + FALL_NS * 1e-9], [T_IN_RISE + RISE_NS * 1e-9, 3.995e-6]):
+            with self.subTest(edges), self.assertRaises(ValueError):
+                bench.edge_delays(*wave(edges), HALF)
+
+    def test_missing_input_edge_fails(self):
+        t, vd, out = wave([T_IN_RISE + RISE_NS * 1e-9, T_IN_FALL + FALL_NS * 1e-9])
+        with self.assertRaises(ValueError):
+            bench.edge_delays(t, [abs(v) for v in vd], out, HALF)
+
+
+if __name__ == "__main__":
+    unittest.main()
