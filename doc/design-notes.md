@@ -175,6 +175,51 @@ out stayed low 0.1 mV above the servo's offset. The servo now holds the
 inverter's output ob at mid-supply, which is the buf_2's threshold; every
 check then passed.
 
+### 1.17 Whole-circuit DC sweeps of the level at gmin stepping
+The model bench first swept all 128 levels of the whole comparator with
+the offset servo closed, at three temperatures. Every point of such a sweep
+fell back on dynamic gmin stepping, so one sweep took about 3 minutes and a
+run of the bench 7.5 minutes (tt, two runs side by side). Sweeps with the
+servo on P1 - P2 at loop gains of 10 to 1000, with the code bits stepped in
+quarter levels, without the flip-flop or without the output buffer still
+stepped gmin at most points; the DAC and its bias alone did not. The bench
+now takes the circuit's offset at sixteen levels a temperature and the DAC's
+G1 - G2 at every level from the DAC alone, with S held where the whole
+circuit puts it; a cubic from G1 - G2 to the offset, fitted at the sixteen
+levels, reproduced the whole-circuit sweep within 1.3 uV at every level (tt,
+27 C). A run now takes about 3 minutes.
+
+### 1.18 DAC settling measured with a stale input waveform
+The model bench's first DAC step gave 1317 ns at tt against 433 ns once
+mended. Its transient ran after the delay transients, and `alter vinp dc`
+does not undo an `alter @vinp[pwl]`: the input sat 50 mV below the trip,
+with the pair fully steered. The input's PWL is now set flat at the common
+mode before the DAC transient.
+
+### 1.19 Test falling during a search
+The first logic ended a search when test fell by putting the shift
+register's code back on the DAC. Outside a search that register shifts sdi
+on every clock, so the code put back was whatever the last seven sdi bits
+were, not the trim in use. The logic now keeps the code that the DAC held
+when the search started and puts that back, with done low.
+
+### 1.20 A one-flop synchroniser the logic bench cannot see
+A comp synchroniser cut to one flop samples comp one clock later, which
+gives a decision more settling time, not less. The logic bench could catch
+it only with cases in which out changes between the two sample edges, and
+with the fitted tables such a case needs an overdrive below the model's
+0.01 mV floor (the comparator's delay is 4 to 6 ns above 2 mV of overdrive,
+and the DAC settles in 385 to 482 ns). The planted logic fault is therefore
+the shift-out order reversed (sdo from bit 0), which the bench's shift-out
+check counts in every case; the synchroniser's depth is checked by no bench.
+
+### 1.21 Repeated values in values.csv
+signoff's values.csv keeps one copy of a value that a bench prints twice in
+one run, so the trim bench's 127 steps come out as 116 to 126 values a
+corner. The datasheet's trim transfer is therefore drawn from the model's
+tables (model/params), which the model bench checks against its own fit in
+every run, and the model bench prints its figures to six decimals.
+
 ## 2. Limits missed and their attempts
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -258,6 +303,40 @@ schematic, core bench worst and delay bench worst (limit 10 ns):
 | 14 | as built with a D-to-P bypass of 24/10 (~2 pF) | 23.6 % | 11.9 ns |
 | 15 | 1 with a 4 uA sink on each D (loads 10/0.5 at 20 uA) | 5.9 % | 13.2 ns |
 | 16 | 2 with the same sinks | 24.4 % | 9.3 ns |
+
+A step of the core bench at ss (D1, level 64) shows the mechanism: D rises to
+about 1.5 times its final value within 2 ns and then sinks to it with the
+follower's time constant, with no ringing. The bypass and C_P divide D's
+step onto P at once (b / (b + C_P)), and the follower completes P's move
+later, so the overshoot is about C_P / b. The MOS bypass also puts its
+channel's junction (about 10 um2 and 72 um of edge in the layout) on P, so a
+larger MOS capacitor raises C_P with b (13, 14). Later attempts use the
+kit's MIM capacitor (sky130_fd_pr__cap_mim_m3_1, about 2 fF/um2), whose
+plates carry little to the substrate. The extracted estimates replace the
+two MOS capacitors in the extracted preamp by MIM capacitors from D to P,
+with 0.025 fF/um2 from D to vss for the met3 plate; they are not a drawn
+layout. Worst overshoot (core bench) and worst delay (delay bench) over the
+corners run:
+
+| attempt | change | netlist | overshoot | delay |
+|---|---|---|---|---|
+| 17 | as built with about 10 kOhm (res_high_po 0.35/10) in series with each MOS bypass | schematic, ss | 68.9 % | |
+| 18 | MIM bypass 22 x 22 um (1.0 pF) | schematic, ss / ff | 13.7 % | 8.9 ns |
+| 19 | MIM bypass 27 x 27 um (1.46 pF) | schematic, ss / ff | 9.8 % | 8.9 ns |
+| 20 | MIM bypass 32 x 32 um (2.05 pF) | schematic, three corners | 7.4 % | 9.2 ns (tt) |
+| 21 | 19 and 20 on the extracted core (estimate, see above) | extracted, three corners | 7.9 / 5.9 % | 10.5 / 10.6 ns (ff) |
+| 22 | stage 2 fed by its own followers (2/0.5 at 5 uA), the load loop's MIM 20 x 20 um (0.8 pF) | schematic, ss ff / ff tt | 9.7 % | 8.5 ns |
+| 23 | 22 with a 14 x 14 um MIM (0.4 pF) | schematic, ss ff / ff tt | 16.4 % | 7.8 ns |
+
+The MIM bypass meets the overshoot row, but the delay then grows with b and
+misses 10 ns at ff once the core's parasitics are added (21): the slow case
+is still code +63 with out falling. Taking stage 2's gates off P (22, 23)
+lowers C_P to about 80 fF and gives the best pair on the schematic, with no
+margin once extracted parasitics add about 1.5 ns as they did for the built
+core. The next step would be attempt 22 with the load loop's P node lighter
+still (the follower sink's drain and the load's gate), drawn; it was not
+taken further here because it needs two more followers in their own
+isolated wells in the layout. The built core keeps the MOS bypass.
 
 The delay row was met before and is locked, so the loads keep the bypass
 (attempt "as built", with the sense loop's capacitor to vss): the core rows
