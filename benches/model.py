@@ -47,6 +47,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import wrdata  # noqa: E402
 import dacsettle_post  # noqa: E402
+from delay_post import crossing  # noqa: E402
 import fit  # noqa: E402
 
 HD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
@@ -284,18 +285,6 @@ def read_transfer(path, limit=200):
     if len(values) != 128:
         raise ValueError("%s: %d levels, 128 expected" % (path, len(values)))
     return values
-
-
-def crossing(t, v, level, rising, after):
-    """First time after `after` at which v crosses level the given way,
-    linear between samples; None when there is none."""
-    for k in range(1, len(t)):
-        if t[k] <= after:
-            continue
-        a, b = v[k - 1] - level, v[k] - level
-        if (a < 0 <= b) if rising else (a >= 0 > b):
-            return t[k - 1] + (t[k] - t[k - 1]) * (0 - a) / (b - a)
-    return None
 
 
 def edge_delays(t, vd, out, half):

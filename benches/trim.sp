@@ -6,6 +6,8 @@ trim bench: offset at each of the 128 levels of the trim code
 * 63-i) gives all 128 offsets. The offset falls as i rises; a step is
 * offset(i) - offset(i+1), and one of the wrong sign is a reversal. The
 * centre of the code is the mean of the offsets at +0 and -0 (i = 64, 63).
+* level_offset_mv gives the offset at each level from the centre, in level
+* order, for the datasheet's transfer.
 * Servo check at every level: with the servo open, out must lie below
 * vdd/2 at the offset - 0.1 mV and above it at + 0.1 mV, or the run is
 * void (an unknown vector is an ngspice error).
@@ -72,6 +74,12 @@ while k < 127
   let k = k + 1
 end
 echo reversals = $&nrev
+let k = 0
+while k < 128
+  let o = off[k] - centre
+  echo level_offset_mv = $&o
+  let k = k + 1
+end
 echo dbg offset_centre_mv $&centre
 echo dbg servo checks failed $&nbad
 .endc

@@ -2,16 +2,14 @@
 # ============================================================================
 # plots.py : datasheet plots from a sign-off run's values
 # ============================================================================
-"""Usage: python3 doc/plots.py VALUES.csv OUTFOLDER [PARAMS]
+"""Usage: python3 doc/plots.py VALUES.csv OUTFOLDER
 
 Reads the values.csv that `signoff run signoff/docslice.toml` leaves in
 build/signoff/docslice/spec/ (columns row, where, value, unit, netlist; the
 values of one row and one where in the order the bench printed them) and
-the model's parameter tables PARAMS/CORNER.txt (default model/params, which
-the model bench of the same run checks against its own fit), and writes
-four PNGs into OUTFOLDER:
+writes four PNGs into OUTFOLDER:
 
-    plot_trim.png    trim transfer and step at -40, 27 and 125 C, the model's tables
+    plot_trim.png    trim transfer and step, row trim_transfer
     plot_drift.png   trimmed offset at -40, 27 and 125 C, rows offset_room, drift
     plot_delay.png   delay against overdrive, row delay_overdrive
     plot_model.png   model minus transistors, row model_agreement
@@ -25,10 +23,6 @@ import csv
 import math
 import os
 import sys
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
-import fit  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "#2a7f3f", "ss": "#1f5fbf", "ff": "#c0392b"}
@@ -113,23 +107,15 @@ def samples(count):
 
 
 # ---------------------------------------------------------------- curves
-def trim_curves(folder):
-    """{corner: {T: offsets}}: the nominal offset (mV) at each level relative
-    to the code centre, from the model's table of each corner. values.csv
-    cannot serve here: it keeps one copy of a value that a bench prints twice
-    in a run, so the trim bench's 127 steps come out short."""
-    curves = {}
-    for corner in CORNERS:
-        path = os.path.join(folder, "%s.txt" % corner)
-        if not os.path.isfile(path):
-            raise Unfit("no model table %s" % path)
-        try:
-            table = fit.read_table(path)
-        except (OSError, ValueError) as error:
-            raise Unfit(str(error))
-        curves[corner] = {temp: [-fit.trim_mv(table, level, temp) for level in range(LEVELS)]
-                          for temp in TEMPS_C}
-    return curves
+def trim_curve(offsets):
+    """Offsets (mV) from the code centre at the 128 levels, and the 127
+    steps offset(k) - offset(k+1). values.csv keeps one copy of a value
+    printed twice in a run, so the row is the offset at each level, which
+    falls strictly with the level, not the steps, which repeat."""
+    if len(offsets) != LEVELS:
+        raise Unfit("%d trim levels, expected %d" % (len(offsets), LEVELS))
+    steps = [offsets[k] - offsets[k + 1] for k in range(LEVELS - 1)]
+    return offsets, steps
 
 
 def drift_lines(room, ends):
@@ -145,8 +131,9 @@ def delay_curves(values):
     return values[0::2], values[1::2]
 
 
-def gather(table, params):
+def gather(table):
     """Every curve of every plot, checked; nothing is drawn before this."""
+    trim = take(table, "trim_transfer", "mV", list(CORNERS), LEVELS)
     room = take(table, "offset_room", "mV", samples(DRIFT_SAMPLES), 1)
     ends = take(table, "drift", "mV", samples(DRIFT_SAMPLES), 2)
     delay = take(table, "delay_overdrive", "ns", samples(DELAY_SAMPLES), 2 * len(OVERDRIVES_MV))
@@ -159,7 +146,7 @@ def gather(table, params):
             if delay[where] != delay[first]:
                 raise Unfit("row delay_overdrive at %s differs from %s; the nominal curve should repeat" % (where, first))
     return {
-        "trim": trim_curves(params),
+        "trim": {corner: trim_curve(trim[corner]) for corner in CORNERS},
         "drift": drift_lines(room, ends),
         "delay": {corner: delay_curves(delay["%s sample 1" % corner]) for corner in CORNERS},
         "model": model,
@@ -201,20 +188,14 @@ def limit_lines(axis, limit, label):
 
 def plot_trim(plt, curves, footer, folder):
     fig, (transfer, step) = figure(plt, 2, footer, widths=[3, 2])
-    levels = range(LEVELS)
-    styles = {-40: ":", 27: "-", 125: "--"}
     for corner in CORNERS:
-        for temp in TEMPS_C:
-            offsets = curves[corner][temp]
-            label = "%s %d \u00b0C" % (corner, temp)
-            if temp == 27:
-                transfer.plot(levels, offsets, color=COLOURS[corner], linewidth=1.3, label=corner)
-            step.plot(range(LEVELS - 1), [offsets[k] - offsets[k + 1] for k in range(LEVELS - 1)],
-                      color=COLOURS[corner], linewidth=1.0, linestyle=styles[temp], label=label)
+        offsets, steps = curves[corner]
+        transfer.plot(range(LEVELS), offsets, color=COLOURS[corner], linewidth=1.3, label=corner)
+        step.plot(range(LEVELS - 1), steps, color=COLOURS[corner], linewidth=1.1, label=corner)
     transfer.axhline(0, color="0.6", linewidth=0.6)
     transfer.set_xlabel("trim level index")
     transfer.set_ylabel("offset from code centre (mV)")
-    transfer.set_title("Trim transfer at 27 \u00b0C", fontsize=10)
+    transfer.set_title("Trim transfer", fontsize=10)
     transfer.set_xlim(0, LEVELS - 1)
     transfer.legend(fontsize=8, title="corner", title_fontsize=8)
     code = transfer.secondary_xaxis("top")
@@ -224,7 +205,7 @@ def plot_trim(plt, curves, footer, folder):
     code.tick_params(labelsize=8)
     step.set_xlabel("level index k")
     step.set_ylabel("step offset(k) - offset(k+1) (mV)")
-    step.set_title("Step, -40 (dotted), 27, 125 \u00b0C (dashed)", fontsize=9)
+    step.set_title("Step (corners as left)", fontsize=10)
     step.set_xlim(0, LEVELS - 2)
     for axis in (transfer, step):
         axis.grid(True, color="0.9", linewidth=0.6)
@@ -283,7 +264,7 @@ def plot_delay(plt, curves, footer, folder):
     finish(fig, folder, "plot_delay.png")
 
 
-def draw(curves, table, source, params, folder):
+def draw(curves, table, source, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -292,8 +273,7 @@ def draw(curves, table, source, params, folder):
         return "generated by doc/plots.py from values.csv of %s; netlist: %s" % (source, netlists(table, *rows))
 
     os.makedirs(folder, exist_ok=True)
-    plot_trim(plt, curves["trim"], "generated by doc/plots.py from the model tables in %s (nominal fit of the model bench)"
-              % os.path.relpath(params, ROOT), folder)
+    plot_trim(plt, curves["trim"], footer("trim_transfer"), folder)
     plot_by_sample(plt, curves["drift"], DRIFT_SAMPLES, DRIFT_LIMIT_MV,
                    "Trimmed offset against temperature, trimmed at 27 \u00b0C",
                    "offset (mV)", footer("offset_room", "drift"), folder, "plot_drift.png", False)
@@ -305,19 +285,18 @@ def draw(curves, table, source, params, folder):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        print("usage: python3 doc/plots.py VALUES.csv OUTFOLDER [PARAMS]", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 doc/plots.py VALUES.csv OUTFOLDER", file=sys.stderr)
         return 2
     path, folder = argv[1], argv[2]
-    params = argv[3] if len(argv) == 4 else os.path.join(ROOT, "model", "params")
     try:
         table = read_values(path)
-        curves = gather(table, params)
+        curves = gather(table)
     except Unfit as reason:
         print("plots.py: %s" % reason, file=sys.stderr)
         return 1
     try:
-        draw(curves, table, source_name(path), params, folder)
+        draw(curves, table, source_name(path), folder)
     except OSError as error:
         print("plots.py: cannot write the plots: %s" % error, file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 # test_plots.py : tests of the datasheet plots from values.csv
 # ============================================================================
 import os
-import shutil
 import struct
 import subprocess
 import sys
@@ -36,25 +35,18 @@ def good_lines():
 
 
 class Curves(unittest.TestCase):
-    def test_trim_curves_from_tables(self):
-        # the table of tests/cases/model: step 0.4 mV at 27 C, levels fall,
-        # deviations -0.003 and -0.002 mV at levels 63 and 64
-        with tempfile.TemporaryDirectory() as folder:
-            for corner in plots.CORNERS:
-                shutil.copy(os.path.join(HERE, "cases", "model", "params_good.txt"),
-                            os.path.join(folder, corner + ".txt"))
-            curves = plots.trim_curves(folder)
-        room = curves["tt"][27]
-        self.assertEqual(len(room), 128)
-        self.assertGreater(room[0], 0)
-        self.assertLess(room[127], 0)
-        self.assertAlmostEqual(room[63], 0.203, places=9)
-        self.assertAlmostEqual(room[64], -0.198, places=9)
+    def test_trim_curve_known_answer(self):
+        offsets = [10.0 - 0.3 * k - 0.001 * k * k for k in range(128)]
+        levels, steps = plots.trim_curve(offsets)
+        self.assertEqual(levels, offsets)
+        self.assertEqual(len(steps), 127)
+        # a higher level lowers the offset: steps are positive
+        self.assertAlmostEqual(steps[0], 0.301, places=9)
+        self.assertAlmostEqual(steps[126], 0.3 + 0.001 * 253, places=9)
 
-    def test_trim_curves_missing_table(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(plots.Unfit):
-                plots.trim_curves(folder)
+    def test_trim_curve_wrong_count(self):
+        with self.assertRaises(plots.Unfit):
+            plots.trim_curve([0.4] * 127)
 
     def test_drift_order(self):
         lines = plots.drift_lines({"tt sample 1": [0.1]}, {"tt sample 1": [-0.7, 0.9]})
@@ -118,9 +110,9 @@ class Script(unittest.TestCase):
     def test_short_row(self):
         # one value fewer, as when values.csv keeps one copy of a repeat
         def drop(lines):
-            index = [i for i, line in enumerate(lines) if line.startswith("model_agreement,tt sample 1,")][1]
+            index = [i for i, line in enumerate(lines) if line.startswith("trim_transfer,tt,")][5]
             return lines[:index] + lines[index + 1:]
-        self.fails_edited(drop, "model_agreement at tt sample 1 holds 2 values, expected 3")
+        self.fails_edited(drop, "trim_transfer at tt holds 127 values, expected 128")
 
     def test_missing_sample(self):
         self.fails_edited(lambda lines: [line for line in lines if not line.startswith("offset_room,ff sample 10,")],

@@ -31,6 +31,15 @@ def trim_steps(corner):
     return steps
 
 
+def trim_offsets(corner):
+    """The offset at each level from the code centre, from trim_steps."""
+    offsets = [0.0]
+    for step in trim_steps(corner):
+        offsets.append(offsets[-1] - float(step))
+    centre = (offsets[63] + offsets[64]) / 2
+    return [offset - centre for offset in offsets]
+
+
 def spread(n, seed):
     """A repeatable mismatch-like value in -1..1."""
     return math.sin(12.9898 * n + 78.233 * seed) * 0.9 + 0.05 * math.cos(3.1 * n + seed)
@@ -40,7 +49,8 @@ def good_rows():
     rows = [("trim_reach_pos", corner, "%.6g" % (24 + i), "mV", "schematic") for i, corner in enumerate(CORNERS)]
     rows.append(("offset_untrimmed_sigma", "tt, sigma of 10 samples", "4.178338", "mV", "schematic"))
     for corner in CORNERS:
-        rows += [("trim_step", corner, step, "mV", "schematic") for step in trim_steps(corner)]
+        rows += [("trim_transfer", corner, "%.6g" % offset, "mV", "schematic")
+                 for offset in trim_offsets(corner)]
     tilt = {"tt": 0.004, "ss": 0.006, "ff": 0.003}    # mV/K of drift against the room offset
     for c, corner in enumerate(CORNERS):
         for n in range(1, 11):
@@ -87,8 +97,8 @@ def main():
     write("values_missing_row.csv", [row for row in rows if row[0] != "model_agreement"])
     extra = [i for i, row in enumerate(rows) if row[:2] == ("drift", "ss sample 4")][-1]
     write("values_wrong_count.csv", rows[:extra + 1] + [("drift", "ss sample 4", "0.123456", "mV", "configured")] + rows[extra + 1:])
-    garbled = [i for i, row in enumerate(rows) if row[:2] == ("trim_step", "ff")][40]
-    write("values_garbled.csv", rows[:garbled] + [("trim_step", "ff", "0.35x61", "mV", "schematic")] + rows[garbled + 1:])
+    garbled = [i for i, row in enumerate(rows) if row[:2] == ("trim_transfer", "ff")][40]
+    write("values_garbled.csv", rows[:garbled] + [("trim_transfer", "ff", "0.35x61", "mV", "schematic")] + rows[garbled + 1:])
 
 
 if __name__ == "__main__":

@@ -10,7 +10,11 @@ resistor string, so they sit well above threshold at every code and the trim
 step stays within a few per cent from -40 to 125 C. SystemVerilog logic,
 clocked by the tester, runs the successive-approximation search of the code
 and shifts it in and out. The core (preamp, shunt pair and feedback mirror)
-is drawn in Magic from the kit's device generators.
+is drawn in Magic from the kit's device generators. A real-number
+SystemVerilog model, fitted at every corner from block simulations, stands in
+for the transistors in the logic's self-checking bench and in records too
+long for simulation, and the logic goes through the kit's stock OpenROAD
+flow. The datasheet is `doc/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -79,17 +83,18 @@ low, so the offset left after trim lies in [0, one step).
 The table gives each row of the specification's locked limits with its worst
 figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low) and the mismatch samples that the row
-names. Every figure comes from the `.ci/run` of commit f68d768 in a clean
-clone (`signoff run signoff/docslice.toml` and `signoff run
-signoff/docslice_core.toml`); the commits after it change documents and
-the wording of the pending list only. The
+names. Every figure comes from `signoff run signoff/docslice.toml` on commit
+e3fcf2f (run A, also named by the datasheet); the commits after it change
+documents, plots and the pending list's wording only, and the clean-clone
+`.ci/run` of the last of them repeats the run with the same seeds. The
 preamp and the shunt cell are simulated from their extracted layout
 (capacitance) in every bench, and the other blocks from their schematics;
 signoff marks such mixed runs "on the schematic" in its table, and its notes
-list the blocks that had no layout. Rows not met are listed with their
-reasons in `signoff/pending`.
+list the blocks that had no layout. Model figures come from the real-number
+model with the tables that run A's model bench checks. Rows not met are
+listed with their reasons in `signoff/pending`.
 
-| row | limit | worst | where | core netlist | state |
+| row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
 | SAR code within one step of the optimum, tt, 4 samples | <= 1 LSB | 1 | tt sample 2 | extracted core | met |
 | the same at every corner, 2 samples | <= 1 LSB | 1 | tt sample 2 | extracted core | met |
@@ -105,9 +110,12 @@ reasons in `signoff/pending`.
 | supply current at the trip, full-scale code, tt | <= 220 uA | 149.8 uA | tt | extracted core | met |
 | tail-feedback loop gain, peak | <= -6 dB | -24.6 dB | ff | extracted core | met |
 | start-up failures, fast and slow supply ramps, test mode | 0 | 0 | all | extracted core | met |
+| model minus transistors, trimmed offset, -40, 27, 125 C, 3 samples | +-0.3 mV | -0.165 mV | ss sample 1 | model, extracted core | met |
 | outputs unknown after reset (Icarus) | 0 | 0 | | RTL | met |
-| model against transistors | +-0.3 mV | | | | model not built |
-| logic bench around the model, flow slack and violations | | | | | not built |
+| tester-mode bench around the model, failures | 0 | 0 | | RTL, model | met |
+| worst setup slack, slow and fast, 5 % derate | >= 0 | 35.30 ns | slow | routed logic | met |
+| worst hold slack, slow and fast, 5 % derate | >= 0 | 0.155 ns | fast | routed logic | met |
+| routing, antenna and DRC violations | 0 | 0 | | routed logic | met |
 
 The project's own rows, from the design review:
 
@@ -121,10 +129,16 @@ The project's own rows, from the design review:
 | DR7 DAC settling at ss, CM 0.9 V | <= 1000 ns | 504 ns | ss | met |
 | R3.2 feedback current against the shunt cell's current | +-3 % | +1.76 % | ff | met |
 | R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.109 V | ss | met |
+| mean trim step at 27 C (lsb bench, the planted string fault's row) | 0.3 to 0.9 mV | 0.348 mV | ff | met |
 
 The core alone (`signoff/docslice_core.toml`): zero DRC errors in KLayout's
 and Magic's rules, LVS match for both cells, capacitance extracted (preamp
-3219 um^2, shunt 1128 um^2), and the row core_loop_overshoot missed: 49.1 % at ss on D1 and D2 (limit 10 %; the sense node F settles without overshoot). The loads keep the D-to-P bypass that holds the delay row; the sixteen versions tried are in the design notes, section 2.4.
+3219 um^2, shunt 1128 um^2), and the row core_loop_overshoot missed: 49.1 %
+at ss on D1 and D2 (limit 10 %; the sense node F settles without overshoot).
+The overshoot is about the ratio of the capacitance on the followers' outputs
+to the D-to-P bypass that keeps the delay row met; MIM bypasses meet it on the
+schematic but then miss the delay row at ff on an extracted estimate. The
+twenty-three versions tried are in the design notes, section 2.4.
 
 The corner crossings outside CI (slow and cold, fast and hot at 1.62 and
 1.98 V, resistors against transistors) are recorded in the design notes,
@@ -143,18 +157,56 @@ Run the project's own tests:
 
     make test
 
-Both need ngspice 45 with d_cosim, Icarus Verilog, Magic with the sky130A
-PDK, and `signoff`, the project's sign-off command, which is installed on
+`make` (the build of `make trim`) also runs the logic through the stock
+OpenROAD flow. The tools needed are ngspice 45 with d_cosim, Icarus
+Verilog, Magic with the sky130A PDK, Yosys, OpenROAD, KLayout and
+OpenROAD-flow-scripts (in $FLOW_HOME), Python 3 with matplotlib for the
+plots, and `signoff`, the project's sign-off command, which is installed on
 the machine and is not part of the project. `.ci/run` builds everything,
 runs `signoff run` on each configuration in `signoff/` and then the tests.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in
-`signoff/pending`, with its reason. `make crossings` runs the corner
-crossings, and `make layout-png` redraws `doc/core_layout.png`.
+`signoff/pending`, with its reason. Other targets:
 
-## 4. Documents
+| target | what it does |
+|---|---|
+| `make crossings` | each block's shortest bench at the corner crossings (design notes, section 3) |
+| `make layout-png` | redraws `doc/core_layout.png` |
+| `make model-params` | rewrites the model's tables `model/params/CORNER.txt` from the model bench's fit |
+| `make linearity` | the full code against temperature at each corner, from the model |
+| `make logic-bench` | the Icarus reset test and the tester-mode bench around the model |
+| `make flow-bench` | the logic through the OpenROAD flow, and its slack and violations |
+| `python3 doc/plots.py VALUES.csv FOLDER` | the datasheet's plots from a run's values.csv |
 
-The datasheet is not written yet. `doc/design-notes.md` keeps each design
+## 4. Model, logic and flow
+
+The model (`model/docslice_model.sv`) gives the offset as the sample's
+untrimmed offset at the code centre less the trim, a step with its own
+quadratic temperature coefficient times the level plus the step's deviation
+from a straight line, and the delay as t0 + q / overdrive after a 100 mV
+underdrive, with one table a corner. The model bench (`benches/model.py`)
+simulates the nominal circuit at sixteen levels at -40, 27 and 125 C, the
+DAC alone at every level, five overdrives and the DAC's settling, fits the
+table (`model/fit.py`), fails when the fit has moved the committed table
+beyond `model/fit.py`'s tolerance, and compares the model's trimmed offset
+with the transistors' for each mismatch sample. The tester-mode bench
+(`tb/logic_tester.sv`, `tb/logic_bench.sv`) runs the logic against the
+model at each corner's committed table. `flow/` runs the logic through
+OpenROAD-flow-scripts on sky130hd at the slow (ss, -40 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty with a 50 ns clock, a 5 % derate and a 0.1 ns
+hold margin, and `flow/flow_report.py` reads the flow's own reports.
+
+Three faults are planted by `signoff run` in copies of the project: the
+followers' bodies on vss (caught by the saturation-margin row), the shift-out
+order reversed in the logic (caught by the logic bench), and the string's
+sink at half its width, which halves the trim step and the model's step
+(caught by the lsb bench's step row). The drawn core's configuration plants
+the bypass capacitors' plates on vss in the layout (caught by LVS).
+
+## 5. Documents
+
+The datasheet is `doc/datasheet.md`; its plots are generated by
+`doc/plots.py` from run A's values and the model's tables. `doc/design-notes.md` keeps each design
 failure met and each attempt at a missed limit; `doc/design_review.rst` is
 the design review table. `doc/core_layout.png` (generated by
 `layout/core_png.py`) shows the drawn core: the preamp on the left, with the

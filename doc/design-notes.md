@@ -215,10 +215,11 @@ check counts in every case; the synchroniser's depth is checked by no bench.
 
 ### 1.21 Repeated values in values.csv
 signoff's values.csv keeps one copy of a value that a bench prints twice in
-one run, so the trim bench's 127 steps come out as 116 to 126 values a
-corner. The datasheet's trim transfer is therefore drawn from the model's
-tables (model/params), which the model bench checks against its own fit in
-every run, and the model bench prints its figures to six decimals.
+one run, so the trim bench's 127 steps came out as 116 to 126 values a
+corner. The trim bench now also prints the offset at each level from the
+code centre, which falls strictly with the level, under its own stretch row
+(trim_transfer), and the datasheet's plot takes the transfer and its steps
+from that row. The model bench prints its figures to six decimals.
 
 ## 2. Limits missed and their attempts
 

@@ -1,0 +1,269 @@
+# docslice datasheet
+
+docslice is a trimmed continuous-time comparator for the loss-of-signal
+detector of a 1.8 V optical-link receiver on SKY130 (sky130A). An NMOS pair
+with level-shifted PMOS diode loads drives a cascoded PMOS second stage, a
+current-starved inverter and a sky130_fd_sc_hd buffer. Its input offset is
+trimmed once at 27 C by a 7-bit sign-magnitude code. The code sets two gate
+voltages from a resistor-string DAC, and these drive a shunt trim pair on the
+preamp drains. The pair's summed current is mirrored back into the tail, so
+trimming never starves the input pair, and the shunt gates are referred to
+the tail through a replica at the string's bottom tap, so they sit well above
+threshold at every code and the trim step moves only a few per cent from -40
+to 125 C. A trimmed offset then stays within 0.5 mV over that range. The trim
+logic, clocked by the tester, runs a successive-approximation search of the
+code with the inputs shorted to the common mode, and shifts the code in and
+out.
+
+## 1. Figures and their runs
+
+Every figure names where it comes from. Transistor figures come from
+`signoff run signoff/docslice.toml` on commit e3fcf2f (run A), with the
+preamp and the shunt cell simulated from their extracted layout
+(capacitance) and the other blocks from their schematics. signoff marks
+such mixed runs "on the schematic" in its table. Figures of the drawn core
+alone come from `signoff run signoff/docslice_core.toml` on the same commit.
+Model figures come from the real-number model `model/docslice_model.sv` with
+the tables `model/params/CORNER.txt`, which the model bench of run A refits
+and checks. The three sign-off corners are:
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss | slow | 1.62 V | -40 C | high |
+| ff | fast | 1.98 V | 125 C | low |
+
+Benches that need other temperatures sweep them inside one run (trim at
+27 C, then -40 and 125 C). Mismatch runs use fixed seeds. The corner
+crossings (slow and cold, fast and hot at 1.62 and 1.98 V, resistors against
+transistors) are run outside CI by `make crossings` and recorded in the
+design notes, section 3.
+
+## 2. Ports
+
+The top cell `docslice` (`cells/docslice.spice`) has these ports.
+
+| port | direction | range | use |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks, the DAC switches and the hd cells |
+| inp, inn | analog in | CM 0.9 to 1.1 V | comparator inputs, source impedance about 1 kOhm |
+| vcm | analog in | 0.9 to 1.1 V | common mode that the test switches short the inputs to |
+| ibias | analog in | 10 uA into the pin | temperature-constant bias, the only current reference |
+| test | digital in | 0 or vdd | 1: inputs shorted to vcm by the bootstrapped switches |
+| clk | digital in | 0 or vdd, up to 20 MHz | tester clock, also the switches' charge pump |
+| code6..code0 | digital in | 0 or vdd | trim code, sign (code6) and magnitude |
+| out | digital out | 0 or vdd | 1 when v(inp) - v(inn) is above the trimmed offset |
+| drvoff | digital out | 0 or vdd | 1 in test mode: input drivers must be released to 1 MOhm or more |
+
+The trim logic `rtl/docslice_ctrl.sv` has these ports.
+
+| port | direction | use |
+|---|---|---|
+| clk | in | tester clock |
+| rst_n | in | asynchronous reset, active low: code +0, no search |
+| test | in | 1 with a rising start: run the search; falling during a search ends it |
+| start | in | rising edge: search (test = 1) or load the shifted-in code (test = 0) |
+| sdi | in | serial code in, bit 6 first |
+| comp | in | the comparator's out, through a two-flop synchroniser |
+| code[6:0] | out | trim code to the comparator |
+| sdo | out | serial code out, bit 6 first after done |
+| done | out | the search has finished |
+
+## 3. Operating conditions
+
+The comparator is specified under the following conditions.
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| junction temperature | -40 to 125 C |
+| input common mode | 0.9 to 1.1 V |
+| bias current | 10 uA into ibias, constant in temperature |
+| tester clock | up to 20 MHz; 20 clocks a decision (2 us at 10 MHz) |
+| trim | once at 27 C, inputs shorted by test = 1 |
+
+## 4. Characteristics
+
+The table gives each row of the specification with its limit, the worst
+figure over the corners and samples that the row names, where it occurred
+and what the figure comes from.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 2 | run A, extracted core |
+| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | tt sample 2 | run A, extracted core |
+| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run A, extracted core |
+| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.377 mV | tt sample 4 | run A, extracted core |
+| trim reach up and down from the code centre | >= 20 mV | 22.25 / 22.27 mV | ff | run A, extracted core |
+| steps of the wrong sign | 0 | 0 | all | run A, extracted core |
+| each of the 127 steps | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | run A, extracted core |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.411 mV | tt sample 2 | run A, extracted core |
+| stretch: the same within 1 mV | +-1 mV | 0.411 mV | tt sample 2 | run A, extracted core |
+| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.04 mV | ss | run A, extracted core |
+| delay, 10 mV overdrive after 100 mV underdrive | <= 10 ns | 7.40 ns | ff | run A, extracted core |
+| stretch: the same within 5 ns | <= 5 ns | 7.40 ns (missed) | ff | run A, extracted core |
+| supply current at the trip, full-scale code, 1.8 V, 27 C | <= 220 uA | 149.8 uA | tt | run A, extracted core |
+| tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run A, extracted core |
+| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run A, extracted core |
+| closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 49.1 % (missed) | ss | core alone, extracted |
+| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | -0.165 mV | ss sample 1 | run A, model and extracted core |
+| outputs unknown after reset | 0 | 0 | | run A, RTL in Icarus |
+| failures of the tester-mode bench around the model | 0 | 0 | | run A, RTL and model in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run A, routed logic |
+| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run A, routed logic |
+| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run A, routed logic |
+
+The core's overshoot row is the one row of the specification not met. The
+overshoot is about C_P / b, the ratio of the capacitance on the followers'
+outputs to the D-to-P bypass that keeps the delay row met. Twenty-three
+versions are recorded in the design notes, section 2.4; MIM bypasses meet the
+row on the schematic but then miss the delay row at ff on the extracted
+estimate. The item stands in `signoff/pending` with its figure.
+
+The design review's own rows (`doc/design_review.rst`) are met in run A:
+residual input difference in test mode 0.0094 mV (limit 0.2 mV), trim step
+at -40 and 125 C within +2.4 % of 27 C (limit +-5 %), stage-2 gain 1108
+(at least 400), DAC settling 504 ns at ss (at most 1000 ns), feedback
+current within +1.76 % of the shunt cell's (+-3 %), and at least 0.109 V of
+Vds - Vdsat on every biased device (0.1 V).
+
+## 5. Offset and trim
+
+### 5.1 Untrimmed offset
+
+The untrimmed offset, with the DAC at its code centre, has a sigma of
+5.10 mV over ten mismatch samples at tt (run A, extracted core). The trim
+reach of 22.3 mV at its narrowest corner covers 4.4 sigma.
+
+### 5.2 Trim transfer
+
+The trim moves the offset down as the level index rises (level 64 is code
++0, level 63 code -0). Figure 1 shows the offset at each level from the
+code centre, and each step, at every corner at the corner's own temperature
+(run A's trim bench, extracted core).
+
+![Trim transfer and step](plot_trim.png)
+
+*Figure 1. Trim transfer and step, every corner (generated by doc/plots.py).*
+
+The full code was swept against temperature with the model (`make
+linearity`, -40 to 125 C in 5 C steps, every corner). Every step lies in
+the specification's 0.3 to 0.9 mV at every temperature and corner, the
+transfer is monotonic, and the reach is at least 22.0 mV each way; no case
+failed. The table gives the extremes over temperature.
+
+| corner | smallest step | largest step | INL, end-point line | least reach up / down |
+|---|---|---|---|---|
+| tt | 0.386 mV | 0.400 mV | 0.14 LSB | 24.7 / 24.7 mV |
+| ss | 0.417 mV | 0.435 mV | 0.17 LSB | 26.7 / 26.7 mV |
+| ff | 0.345 mV | 0.359 mV | 0.12 LSB | 22.0 / 22.0 mV |
+
+These are model figures of the nominal circuit; the transistor figures of
+the same rows, at each corner's own temperature, are in section 4.
+
+### 5.3 Offset over temperature
+
+Each mismatch sample is trimmed at 27 C by the search's own rule, which
+leaves the offset in [0, one step), and is then measured at -40 and 125 C
+without a new trim. Figure 2 shows the ten samples at each corner (run A,
+extracted core). The worst offset at the ends is 0.411 mV (tt sample 2),
+within the 1 mV stretch row.
+
+![Trimmed offset against temperature](plot_drift.png)
+
+*Figure 2. Trimmed offset at -40, 27 and 125 C, ten samples a corner (generated
+by doc/plots.py).*
+
+### 5.4 The model against the transistors
+
+The model predicts a sample's trimmed offset from its untrimmed offset at
+the code centre at -40, 27 and 125 C and the code that the search found,
+with the step and its temperature dependence from the nominal tables of the
+same corner. Figure 3 shows the model minus the transistors for three
+samples a corner (run A). The worst difference, -0.165 mV, belongs to sample
+1, whose own step between the code centre and its code (+8) is about 4 %
+below the nominal step; the model has no way to know a sample's step, so
+this part grows with the code.
+
+![Model minus transistors](plot_model.png)
+
+*Figure 3. Model minus transistors, trimmed offset, three samples a corner
+(generated by doc/plots.py).*
+
+## 6. Delay
+
+Figure 4 gives the delay from the input crossing the trip to out crossing
+half the supply, after a 100 mV underdrive, for overdrives of 2 to 50 mV
+(nominal circuit, 27 C, code +0, CM 1.0 V, run A's model bench). The model
+uses t_d = t0 + q / overdrive fitted to these points. The locked delay row
+(10 mV overdrive, every corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met
+with 7.40 ns at ff; its slowest case is code +63 with out falling.
+
+![Delay against overdrive](plot_delay.png)
+
+*Figure 4. Delay against overdrive, rise and fall, each corner (generated by
+doc/plots.py).*
+
+## 7. Supply current
+
+The comparator draws 149.8 uA at 1.8 V, 27 C, tt, with the code at full
+scale and the input ramped slowly across the trip, where the inverter and
+the buffer draw most (run A). The margin to the 220 uA limit is 32 %.
+
+## 8. Trim logic
+
+The search runs on the level index, keeps a trial bit while out is low, and
+waits 20 clocks a decision, so comp is sampled 18 clocks after the code
+changes. The model's worst settling time for a decision (DAC settling plus
+the delay at half a step of overdrive) is 502 ns at ss, against 900 ns at
+20 MHz. The tester-mode bench (`make logic-bench`) runs the logic against
+the model at each corner's table over 300 seeded cases a corner, with
+temperatures from -40 to 125 C, a quarter of them at 20 MHz, and counts
+every final code more than one step from the model's optimum, every
+shift-out, load, reset, test-falling and start-held case that misbehaves,
+and every decision taken before the model's out had settled. Run A gave no
+failure.
+
+The logic goes through the kit's stock OpenROAD flow (`make flow-bench`, on
+sky130hd): 256 cells on a 76 x 76 um die, timed and repaired at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty in one session at a
+50 ns clock with a 5 % derate. Run A gave 35.30 ns of setup slack and
+0.155 ns of hold slack, with no routing, antenna or DRC violation.
+
+## 9. Layout of the core
+
+The preamp (3219 um2) and the shunt cell with its feedback mirror (1128
+um2) are drawn by `layout/core.tcl` from the kit's device generators. The
+input pair is common-centroid with dummies, the shunt units and sense copies
+are interleaved as one array, and the pair with the shunts and each follower
+sit in isolated p-wells over deep n-well. Both cells have no DRC error,
+match their schematics in LVS and are extracted with capacitance.
+
+![Core layout](core_layout.png)
+
+*Figure 5. Preamp (left) and shunt cell (right), generated by
+layout/core_png.py.*
+
+## 10. Comparison with a floating-gate trimmed OTA
+
+"Enhancing Circuit Operation using Analog Floating Gates" (Patel,
+Nimmalapudi, Stiegler, Marshall, Jarreau), section III.C, trims an OTA with
+a pair of floating-gate shunt devices and the same tail-current feedback.
+Its Table II, case 3, gives a 15 mV input offset trimmed to zero at 27 C that
+moves to 0.23 mV at -40 C and 0.45 mV at 150 C, with a 10 uA tail and 18 uA
+of feedback current; that is one sample on typical models. The table
+compares it with docslice.
+
+| quantity | floating-gate OTA, Table II case 3 | docslice |
+|---|---|---|
+| trim element | two floating gates, continuous | 7-bit resistor-string DAC on two shunt gates |
+| offset left at 27 C | 0 (continuous trim) | [0, one step), 0.10 to 0.38 mV (run A, tt) |
+| offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.411 mV at -40 and 125 C |
+| samples and corners | one 15 mV offset, typical | 30 mismatch samples over tt, ss and ff |
+| tail and feedback current | 10 uA tail, 18 uA feedback | 24 uA pair, shunt current returned by the mirror |
+
+The drift after trim is of the same size, over a range that stops at 125 C
+rather than 150 C. docslice's figure includes the residual of a stepped
+trim, which the floating gates do not have, and holds over mismatch samples
+and process corners rather than one case. Its trim needs no high-voltage
+programming and can be repeated through the serial port.
