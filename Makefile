@@ -5,7 +5,9 @@ PYTHON ?= python3
 
 .PHONY: all cells logic model model-params linearity test trim reset-test crossings clean
 
-all: cells logic build/logic/reset_tb.vvp model layout flow
+# the logic's OpenROAD flow is built by its own bench (make flow-bench), so
+# that it runs beside the other benches
+all: cells logic build/logic/reset_tb.vvp model layout
 
 # ---------------------------------------------------------------- cells
 cells: cells/dac.spice

@@ -84,7 +84,7 @@ The table gives each row of the specification's locked limits with its worst
 figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low) and the mismatch samples that the row
 names. Every figure comes from `signoff run signoff/docslice.toml` on commit
-e3fcf2f (run A, also named by the datasheet); the commits after it change
+94f9f49 (run A, also named by the datasheet); the commits after it change
 documents, plots and the pending list's wording only, and the clean-clone
 `.ci/run` of the last of them repeats the run with the same seeds. The
 preamp and the shunt cell are simulated from their extracted layout
@@ -157,8 +157,8 @@ Run the project's own tests:
 
     make test
 
-`make` (the build of `make trim`) also runs the logic through the stock
-OpenROAD flow. The tools needed are ngspice 45 with d_cosim, Icarus
+The logic's OpenROAD flow runs in its own bench (`make flow-bench`). The
+tools needed are ngspice 45 with d_cosim, Icarus
 Verilog, Magic with the sky130A PDK, Yosys, OpenROAD, KLayout and
 OpenROAD-flow-scripts (in $FLOW_HOME), Python 3 with matplotlib for the
 plots, and `signoff`, the project's sign-off command, which is installed on

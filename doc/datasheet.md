@@ -18,7 +18,7 @@ out.
 ## 1. Figures and their runs
 
 Every figure names where it comes from. Transistor figures come from
-`signoff run signoff/docslice.toml` on commit e3fcf2f (run A), with the
+`signoff run signoff/docslice.toml` on commit 94f9f49 (run A), with the
 preamp and the shunt cell simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. signoff marks
 such mixed runs "on the schematic" in its table. Figures of the drawn core
@@ -194,8 +194,11 @@ this part grows with the code.
 
 Figure 4 gives the delay from the input crossing the trip to out crossing
 half the supply, after a 100 mV underdrive, for overdrives of 2 to 50 mV
-(nominal circuit, 27 C, code +0, CM 1.0 V, run A's model bench). The model
-uses t_d = t0 + q / overdrive fitted to these points. The locked delay row
+(nominal circuit, 27 C, code +0, CM 1.0 V, run A's model bench). Above
+2 mV of overdrive the delay hardly depends on it, and at 20 and 50 mV it
+varies by up to 1.3 ns without a trend. The model's t_d = t0 + q /
+overdrive, fitted to these points, follows them within 0.7 ns at tt and
+ss and 0.9 ns at ff. The locked delay row
 (10 mV overdrive, every corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met
 with 7.40 ns at ff; its slowest case is code +63 with out falling.
 
@@ -257,7 +260,7 @@ compares it with docslice.
 | quantity | floating-gate OTA, Table II case 3 | docslice |
 |---|---|---|
 | trim element | two floating gates, continuous | 7-bit resistor-string DAC on two shunt gates |
-| offset left at 27 C | 0 (continuous trim) | [0, one step), 0.10 to 0.38 mV (run A, tt) |
+| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.002 to 0.373 mV over 30 samples (run A) |
 | offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.411 mV at -40 and 125 C |
 | samples and corners | one 15 mV offset, typical | 30 mismatch samples over tt, ss and ff |
 | tail and feedback current | 10 uA tail, 18 uA feedback | 24 uA pair, shunt current returned by the mirror |
