@@ -26,7 +26,7 @@ module logic_tester #(
 
   localparam int  SETTLE        = 20;     // clocks a decision
   localparam int  LEVELS        = 128;
-  localparam int  ALIGN_CASES   = 4;      // out changes between sample edges
+  localparam int  ALIGN_CASES   = 4;      // first trial at the smallest overdrive
   localparam int  BEYOND_EVERY  = 25;     // one case in 25 beyond the trim range
   localparam real SIGMA_ROOM_MV = 5.0;    // untrimmed offset at 27 C
   localparam real SIGMA_DRIFT_MV = 1.0;   // its change to -40 and 125 C
@@ -304,16 +304,20 @@ module logic_tester #(
     test = 1'b1;
   endtask
 
+  // every output at its reset value
+  task automatic check_reset(input string when);
+    if (code !== 7'd0 || sdo !== 1'b0 || done !== 1'b0)
+      fail(F_RESET, $sformatf("code %b, sdo %b, done %b %s", code, sdo, done, when));
+  endtask
+
   // reset: every output to its reset value at once, and while it is held
   task automatic interrupt_by_reset();
     rst_n = 1'b0;
     start = 1'b0;
     #1;
-    if (code !== 7'd0 || sdo !== 1'b0 || done !== 1'b0)
-      fail(F_RESET, $sformatf("code %b, sdo %b, done %b at reset during a search", code, sdo, done));
+    check_reset("at reset during a search");
     steps(2);
-    if (code !== 7'd0 || sdo !== 1'b0 || done !== 1'b0)
-      fail(F_RESET, $sformatf("code %b, sdo %b, done %b two clocks into reset", code, sdo, done));
+    check_reset("two clocks into reset");
     rst_n = 1'b1;
     step();
   endtask
@@ -396,9 +400,12 @@ module logic_tester #(
     variant = (index % 8 == 3) ? 1 : (index % 8 == 5) ? 2 : (index % 8 == 6) ? 3 : 0;
     interrupt_at = 2 + $unsigned($random(seed)) % (7 * SETTLE - 2);
 
-    // Alignment cases: level 0 on the DAC leaves out low; the first trial,
-    // level 64, lies just below the trip, so out rises half a clock after
-    // the edge at which comp is sampled. Two flops read 0 there.
+    // Near-trip cases: level 0 on the DAC leaves out low, and the first
+    // trial, level 64, lies vod below the trip, vod chosen so that out would
+    // rise half a clock after the edge at which comp is sampled. With the
+    // fitted tables that vod is below the model's 0.01 mV floor, so out rises
+    // earlier and these cases test a first decision at the smallest
+    // overdrive the model takes (design notes, section 1.20).
     if (index < ALIGN_CASES) begin
       fast = index % 2;
       variant = 0;
@@ -426,8 +433,7 @@ module logic_tester #(
     test = 1'b0;
     start = 1'b0;
     #1;
-    if (code !== 7'd0 || sdo !== 1'b0 || done !== 1'b0)
-      fail(F_RESET, $sformatf("code %b, sdo %b, done %b at the case's reset", code, sdo, done));
+    check_reset("at the case's reset");
     steps(2);
     rst_n = 1'b1;
     step();

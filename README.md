@@ -118,7 +118,8 @@ listed with their reasons in `signoff/pending`.
 | worst hold slack, slow and fast, 5 % derate | >= 0 | 0.155 ns | fast | routed logic | met |
 | routing, antenna and DRC violations | 0 | 0 | | routed logic | met |
 
-The project's own rows, from the design review:
+The project's own rows, from the design review (run A; the sat bench's
+cells are schematic, the others use the extracted core):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -132,7 +133,8 @@ The project's own rows, from the design review:
 | R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.109 V | ss | met |
 | mean trim step at 27 C (lsb bench, the planted string fault's row) | 0.3 to 0.9 mV | 0.348 mV | ff | met |
 
-The core alone (`signoff/docslice_core.toml`): zero DRC errors in KLayout's
+The core alone (`signoff run signoff/docslice_core.toml` on the same commit,
+extracted): zero DRC errors in KLayout's
 and Magic's rules, LVS match for both cells, capacitance extracted (preamp
 3219 um^2, shunt 1128 um^2), and the row core_loop_overshoot missed: 49.1 %
 at ss on D1 and D2 (limit 10 %; the sense node F settles without overshoot).

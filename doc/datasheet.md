@@ -224,8 +224,10 @@ the model at each corner's table over 300 seeded cases a corner, with
 temperatures from -40 to 125 C, a quarter of them at 20 MHz, and counts
 every final code more than one step from the model's optimum, every
 shift-out, load, reset, test-falling and start-held case that misbehaves,
-and every decision taken before the model's out had settled. Run A gave no
-failure.
+and every decision with at least half a step of overdrive taken before the
+model's out had settled. Decisions closer to the trip are counted but not
+failed, since either outcome leaves the code within one step of the optimum.
+Run A gave no failure.
 
 The logic goes through the kit's stock OpenROAD flow (`make flow-bench`, on
 sky130hd): 256 cells on a 76 x 76 um die, timed and repaired at the slow

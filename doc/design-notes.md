@@ -176,22 +176,24 @@ inverter's output ob at mid-supply, which is the buf_2's threshold; every
 check then passed.
 
 ### 1.17 Whole-circuit DC sweeps of the level at gmin stepping
-The model bench first swept all 128 levels of the whole comparator with
-the offset servo closed, at three temperatures. Every point of such a sweep
+The model bench (`signoff sim` at tt, two samples, extracted core) first
+swept all 128 levels of the whole comparator with the offset servo closed,
+at three temperatures. Every point of such a sweep
 fell back on dynamic gmin stepping, so one sweep took about 3 minutes and a
 run of the bench 7.5 minutes (tt, two runs side by side). Sweeps with the
 servo on P1 - P2 at loop gains of 10 to 1000, with the code bits stepped in
 quarter levels, without the flip-flop or without the output buffer still
-stepped gmin at most points; the DAC and its bias alone did not. The bench
+stepped gmin at most points; the DAC and its bias alone did not (plain
+ngspice decks cut from the bench's own, 32 levels at tt 27 C, not kept). The bench
 now takes the circuit's offset at sixteen levels a temperature and the DAC's
 G1 - G2 at every level from the DAC alone, with S held where the whole
 circuit puts it; a cubic from G1 - G2 to the offset, fitted at the sixteen
-levels, reproduced the whole-circuit sweep within 1.3 uV at every level (tt,
-27 C). A run now takes about 3 minutes.
+levels, reproduced the whole-circuit sweep of that first run within 1.3 uV
+at every level (tt, 27 C, extracted core). A run now takes about 3 minutes.
 
 ### 1.18 DAC settling measured with a stale input waveform
 The model bench's first DAC step gave 1317 ns at tt against 433 ns once
-mended. Its transient ran after the delay transients, and `alter vinp dc`
+mended (`signoff sim`, tt, extracted core). Its transient ran after the delay transients, and `alter vinp dc`
 does not undo an `alter @vinp[pwl]`: the input sat 50 mV below the trip,
 with the pair fully steered. The input's PWL is now set flat at the common
 mode before the DAC transient.
@@ -220,6 +222,13 @@ corner. The trim bench now also prints the offset at each level from the
 code centre, which falls strictly with the level, under its own stretch row
 (trim_transfer), and the datasheet's plot takes the transfer and its steps
 from that row. The model bench prints its figures to six decimals.
+
+### 1.22 Parser holes in the model's table and sweep readers
+The tests of the model's own code found three: the table reader kept the
+last copy of a repeated key, read deviation_-1 as level 127 through Python's
+negative index, and the linearity reader took nan and inf as values and
+printed finite-looking figures. Each reader now refuses these, and the
+three tests pass.
 
 ## 2. Limits missed and their attempts
 
