@@ -85,9 +85,10 @@ figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low) and the mismatch samples that the row
 names. Every figure comes from `signoff run signoff/docslice.toml` on commit
 94f9f49 (run A, also named by the datasheet); the commits after it change
-documents, plots, the pending list's wording and the order in which the
-build and CI run things, but no circuit, bench or seed, and the clean-clone
-`.ci/run` of the last of them repeats the run. The
+documents, plots, the pending list's wording, the order in which the build
+and CI run things, a lower bound on one stretch row and the logic bench's
+reset check moved into one task, but no circuit, measurement or seed, and
+the clean-clone `.ci/run` of the last of them repeats the run. The
 preamp and the shunt cell are simulated from their extracted layout
 (capacitance) in every bench, and the other blocks from their schematics;
 signoff marks such mixed runs "on the schematic" in its table, and its notes
