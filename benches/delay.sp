@@ -1,13 +1,18 @@
 delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 * For levels 64, 127 and 0 (codes +0, +63, -63) and CM 0.9 and 1.1 V, the
-* trip of inp (inn and vcm held at CM) is found by DC bisection. A transient
-* then steps inp alone through its 1 kOhm source with 1 ns edges:
-*   0-1 us trip-100 mV, 1-2 us trip+10 mV (out rises),
-*   2-3 us trip+100 mV, 3-4 us trip-10 mV (out falls).
-* Each transient's v(inp) and v(out) go to delay_LEVEL_CM.txt (wrdata), and
-* each case's trip to delay_cases.txt. benches/delay_post.py reads them:
+* trip of inp (inn and vcm held at CM) is found by DC bisection. Two
+* transients then step inp alone through its 1 kOhm source with a 1 ns edge,
+* each from the operating point at its start (the state that a long hold
+* leaves):
+*   rise: trip-100 mV until 1 ns, trip+10 mV from 2 ns to 201 ns (out rises)
+*   fall: trip+100 mV until 1 ns, trip-10 mV from 2 ns to 201 ns (out falls)
+* The time step is held at 0.05 ns or less through the whole window: with a
+* 5 ns step over a 4 us run, out's edge fell between two points 4.5 ns apart
+* and the line between them put the crossing up to 2 ns early (design notes).
+* Each transient's v(inp) and v(out) go to delay_LEVEL_CM_EDGE.txt (wrdata),
+* and each case's trip to delay_cases.txt. benches/delay_post.py reads them:
 * tpd runs from inp crossing the trip to out crossing vdd/2, and every
-* crossing of out beyond the two that the steps call for is counted in
+* crossing of out beyond the one that each step calls for is counted in
 * extra_transitions (ringing in the level-shifted loads shows there).
 * Figures: tpd_ns (12 values), extra_transitions.
 .param cm=1.0
@@ -61,7 +66,7 @@ foreach lvl 64 127 0
       echo case $lvl $vc none >> delay_cases.txt
     else
 
-      * ---- steps around the trip
+      * ---- steps around the trip, each from its own operating point
       let t = $trip - 0.1
       set v0 = "$&t"
       let t = $trip + 0.01
@@ -70,11 +75,14 @@ foreach lvl 64 127 0
       set v2 = "$&t"
       let t = $trip - 0.01
       set v3 = "$&t"
-      alter @vinp[pwl] = [ 0 $v0 1u $v0 1.001u $v1 2u $v1 2.001u $v2 3u $v2 3.001u $v3 4u $v3 ]
-      tran 0.1n 4u 0 5n
-
-      wrdata delay_{$lvl}_{$vc}.txt v(inp) v(out)
-      echo case $lvl $vc $trip delay_{$lvl}_{$vc}.txt >> delay_cases.txt
+      alter @vinp[pwl] = [ 0 $v0 1n $v0 2n $v1 201n $v1 ]
+      tran 0.01n 201n 0 0.05n
+      wrdata delay_{$lvl}_{$vc}_rise.txt v(inp) v(out)
+      destroy all
+      alter @vinp[pwl] = [ 0 $v2 1n $v2 2n $v3 201n $v3 ]
+      tran 0.01n 201n 0 0.05n
+      wrdata delay_{$lvl}_{$vc}_fall.txt v(inp) v(out)
+      echo case $lvl $vc $trip delay_{$lvl}_{$vc}_rise.txt delay_{$lvl}_{$vc}_fall.txt >> delay_cases.txt
       destroy all
     end
   end

@@ -17,8 +17,9 @@ nominal deck, mismatch switched off, CM 1.0 V:
   the offset at sixteen levels spread over the range (fit.SPARSE_LEVELS)
   at -40, 27 and 125 C, with the servo checked at levels 0, 63, 64 and
   127 at each temperature; at 27 C and level 64 the delay of out after a
-  100 mV underdrive for each overdrive of OVERDRIVES_MV, both edges; the
-  settling of G1 - G2 after full-scale code steps.
+  100 mV underdrive for each overdrive of OVERDRIVES_MV, both edges, each
+  edge a 201 ns transient from its own operating point with the step held
+  at 0.05 ns; the settling of G1 - G2 after full-scale code steps.
 DAC deck, mismatch switched off: the DAC and its bias alone, with S held
   where the whole circuit puts it, G1 - G2 at every level at 27 C. Every
   level of the whole circuit in one DC sweep took about 3 minutes, as
@@ -47,7 +48,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import wrdata  # noqa: E402
 import dacsettle_post  # noqa: E402
-from delay_post import crossing  # noqa: E402
+from delay_post import MAX_GAP, T_EDGE, crossing  # noqa: E402
 import fit  # noqa: E402
 
 HD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
@@ -164,13 +165,14 @@ def nominal_deck(header, netlist):
         lines += ["let t = $cmv + $trip - %g" % u, "set v0 = \"$&t\"",
                   "let t = $cmv + $trip + %g" % o, "set v1 = \"$&t\"",
                   "let t = $cmv + $trip + %g" % u, "set v2 = \"$&t\"",
-                  "let t = $cmv + $trip - %g" % o, "set v3 = \"$&t\"",
-                  "alter @vinp[pwl] = [ 0 $v0 1u $v0 1.001u $v1 2u $v1 "
-                  "2.001u $v2 3u $v2 3.001u $v3 4u $v3 ]",
-                  "tran 0.1n 4u 0 5n",
-                  "let vd = v(inp) - v(inn) - $trip",
-                  "wrdata delay_%d.txt vd v(out)" % vod,
-                  "destroy all"]
+                  "let t = $cmv + $trip - %g" % o, "set v3 = \"$&t\""]
+        # each edge from its own operating point, the step held at 0.05 ns
+        for edge, a, b in (("rise", "$v0", "$v1"), ("fall", "$v2", "$v3")):
+            lines += ["alter @vinp[pwl] = [ 0 %s 1n %s 2n %s 201n %s ]" % (a, a, b, b),
+                      "tran 0.01n 201n 0 0.05n",
+                      "let vd = v(inp) - v(inn) - $trip",
+                      "wrdata delay_%d_%s.txt vd v(out)" % (vod, edge),
+                      "destroy all"]
 
     # DAC settling: levels 64, 127 at 3 us, 0 at 6 us, 64 at 9 us
     lines += ["alter @vinp[pwl] = [ 0 $cmv 1 $cmv ]", "alter vinn dc = $cmv",
@@ -287,21 +289,22 @@ def read_transfer(path, limit=200):
     return values
 
 
-def edge_delays(t, vd, out, half):
-    """Rise and fall delay (ns) of one overdrive transient: from the input
-    difference crossing the trip to out crossing half the supply, after the
-    steps at 1 and 3 us. A missing edge, or one that comes before its input
-    edge or after the next step, raises."""
-    delays = []
-    for start, rising in ((0.99e-6, True), (2.99e-6, False)):
-        t_in = crossing(t, vd, 0.0, rising, start)
-        if t_in is None or t_in > start + 0.02e-6:
-            raise ValueError("input edge after %g s not found" % start)
-        t_out = crossing(t, out, half, rising, t_in)
-        if t_out is None or t_out > start + 1.0e-6:
-            raise ValueError("out edge after %g s not found" % start)
-        delays.append((t_out - t_in) * 1e9)
-    return delays
+def edge_delay(t, vd, out, half, rising):
+    """Delay (ns) of one overdrive transient: from the input difference
+    crossing the trip after its step at 1 ns to out's first crossing of half
+    the supply the same way. A missing edge, out crossing the other way
+    first, or samples more than delay_post.MAX_GAP apart at out's edge,
+    raise."""
+    t_in = crossing(t, vd, 0.0, rising, T_EDGE)
+    if t_in is None or t_in > T_EDGE + 2e-9:
+        raise ValueError("input edge after %g s not found" % T_EDGE)
+    t_out = crossing(t, out, half, rising, t_in, MAX_GAP)
+    if t_out is None:
+        raise ValueError("out edge not found")
+    back = crossing(t, out, half, not rising, T_EDGE)
+    if back is not None and back < t_out:
+        raise ValueError("out crosses the other way before its edge")
+    return (t_out - t_in) * 1e9
 
 
 def run_model(folder, params, sample, level):
@@ -359,9 +362,11 @@ def main():
     half = None
     delays = {}
     for vod in OVERDRIVES_MV:
-        t, vd, out = wrdata.read_two(os.path.join(folder, "delay_%d.txt" % vod))
-        half = max(out) / 2 if half is None else half
-        delays[vod] = edge_delays(t, vd, out, half)
+        delays[vod] = []
+        for edge, rising in (("rise", True), ("fall", False)):
+            t, vd, out = wrdata.read_two(os.path.join(folder, "delay_%d_%s.txt" % (vod, edge)))
+            half = max(out) / 2 if half is None else half
+            delays[vod].append(edge_delay(t, vd, out, half, rising))
     wave = dacsettle_post.read_wave(os.path.join(folder, dacsettle_post.NAME))
     settle = max(dacsettle_post.settle(*wave, t0)[0] for t0 in dacsettle_post.STEPS) * 1e9
 

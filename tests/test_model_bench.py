@@ -158,34 +158,35 @@ def pwl(points, t):
 
 
 # the input difference crosses zero 0.909 ns into its 1 ns steps at 1 and 3 us
-T_IN_RISE = 1e-6 + 1e-9 * 0.1 / (0.1 + VOD)
-T_IN_FALL = 3e-6 + 1e-9 * 0.1 / (0.1 + VOD)
-VD = [(0, -0.1), (1e-6, -0.1), (1.001e-6, VOD), (2e-6, VOD), (2.001e-6, 0.1),
-      (3e-6, 0.1), (3.001e-6, -VOD), (4e-6, -VOD)]
+# inp - inn - trip crosses 0 part-way into its 1 ns edge at 1 ns
+T_IN = {True: 1e-9 + 1e-9 * 0.1 / (0.1 + VOD), False: 1e-9 + 1e-9 * 0.1 / (0.1 + VOD)}
+T_END = 201e-9
 
 
-def out_points(edges):
-    """out, a 1 ns edge to the other rail centred at each time given."""
-    pts, level = [(0, 0.0)], 0.0
+def vd_points(rising):
+    a, b = (-0.1, VOD) if rising else (0.1, -VOD)
+    return [(0, a), (1e-9, a), (2e-9, b), (T_END, b)]
+
+
+def out_points(edges, start):
+    """out from `start`, a 0.2 ns edge to the other rail centred at each time given."""
+    pts, level = [(0, start)], start
     for t in edges:
-        pts += [(t - 0.5e-9, level), (t + 0.5e-9, 1.8 - level)]
+        pts += [(t - 0.1e-9, level), (t + 0.1e-9, 1.8 - level)]
         level = 1.8 - level
-    return pts + [(4e-6, level)]
+    return pts + [(T_END, level)]
 
 
-def grid():
-    """10 ns steps, and 0.03 ns for 40 ns from each input step: 5 and 7 ns
-    are no whole number of steps, so a crossing's error shows."""
-    t = [k * 10e-9 for k in range(401)]
-    for start in (0.99e-6, 2.99e-6):
-        t += [start + k * 0.03e-9 for k in range(1, 1334)]
-    return sorted(set(t))
+def grid(dt=0.03e-9):
+    """0.03 ns steps: 5 and 7 ns are no whole number of steps, so a
+    crossing's error shows."""
+    return [k * dt for k in range(int(T_END / dt) + 1)]
 
 
-def wave(edges):
-    outs = out_points(edges)
-    t = grid()
-    return t, [pwl(VD, x) for x in t], [pwl(outs, x) for x in t]
+def wave(rising, edges, dt=0.03e-9):
+    outs = out_points(edges, 0.0 if rising else 1.8)
+    t = grid(dt)
+    return t, [pwl(vd_points(rising), x) for x in t], [pwl(outs, x) for x in t]
 
 
 class Delays(unittest.TestCase):
@@ -200,27 +201,35 @@ class Delays(unittest.TestCase):
         self.assertIsNone(bench.crossing(t, v, 5.0, True, 0.0))
 
     def test_rise_and_fall_known(self):
-        rise, fall = bench.edge_delays(*wave([T_IN_RISE + RISE_NS * 1e-9, T_IN_FALL + FALL_NS * 1e-9]),
-                                       HALF)
+        rise = bench.edge_delay(*wave(True, [T_IN[True] + RISE_NS * 1e-9]), HALF, True)
+        fall = bench.edge_delay(*wave(False, [T_IN[False] + FALL_NS * 1e-9]), HALF, False)
         self.assertAlmostEqual(rise, RISE_NS, delta=1e-6)
         self.assertAlmostEqual(fall, FALL_NS, delta=1e-6)
 
     def test_missing_out_edge_fails(self):
-        for edges in ([], [T_IN_RISE + RISE_NS * 1e-9]):
-            with self.subTest(len(edges)), self.assertRaises(ValueError):
-                bench.edge_delays(*wave(edges), HALF)
+        for rising in (True, False):
+            with self.subTest(rising), self.assertRaises(ValueError):
+                bench.edge_delay(*wave(rising, []), HALF, rising)
 
-    def test_out_edge_after_next_step_fails(self):
-        # rise past the step at 2 us; fall past 3.99 us
-        for edges in ([2.2e-6, T_IN_FALL + FALL_NS * 1e-9], [T_IN_RISE + RISE_NS * 1e-9, 3.995e-6]):
-            with self.subTest(edges), self.assertRaises(ValueError):
-                bench.edge_delays(*wave(edges), HALF)
+    def test_edge_the_other_way_fails(self):
+        # a rise transient whose out starts high falls after the input edge
+        t, vd, _ = wave(True, [])
+        out = [pwl(out_points([T_IN[True] + RISE_NS * 1e-9], 1.8), x) for x in t]
+        with self.assertRaises(ValueError):
+            bench.edge_delay(t, vd, out, HALF, True)
+        # out starts high, falls 1 ns after the input edge, then rises
+        out = [pwl(out_points([T_IN[True] + 1e-9, T_IN[True] + RISE_NS * 1e-9], 1.8), x) for x in t]
+        with self.assertRaises(ValueError):
+            bench.edge_delay(t, vd, out, HALF, True)
+
+    def test_coarse_samples_fail(self):
+        with self.assertRaises(ValueError):
+            bench.edge_delay(*wave(True, [T_IN[True] + RISE_NS * 1e-9], dt=4.5e-9), HALF, True)
 
     def test_missing_input_edge_fails(self):
-        t, vd, out = wave([T_IN_RISE + RISE_NS * 1e-9, T_IN_FALL + FALL_NS * 1e-9])
+        t, vd, out = wave(True, [T_IN[True] + RISE_NS * 1e-9])
         with self.assertRaises(ValueError):
-            bench.edge_delays(t, [abs(v) for v in vd], out, HALF)
-
+            bench.edge_delay(t, [abs(v) for v in vd], out, HALF, True)
 
 if __name__ == "__main__":
     unittest.main()

@@ -53,6 +53,20 @@ class SatTests(unittest.TestCase):
         self.assertEqual(text.count("\necho sat "), n)
         self.assertIn("@m.xdut.xpre.xm3.msky130_fd_pr__pfet_01v8[vdsat]", text)
 
+    def test_every_biased_device_of_the_core_and_stage2_is_listed(self):
+        # every transistor of these cells but the MOS capacitors (gate on a
+        # signal, the channel on a rail) is meant to be saturated at the trip
+        for inst, cell in (("xpre", "preamp"), ("xs2", "stage2")):
+            listed = {n for n, _ in sat.DEVICES[inst]}
+            with open(os.path.join(HERE, "..", "cells", cell + ".spice")) as f:
+                for line in f:
+                    w = line.split()
+                    if not w or not w[0].startswith("x") or "fet_01v8" not in line:
+                        continue
+                    if w[0].startswith("xc"):
+                        continue
+                    self.assertIn(w[0], listed, "%s.%s" % (inst, w[0]))
+
     def test_no_environment_fails(self):
         env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
         out = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "sat.py")],

@@ -230,6 +230,21 @@ negative index, and the linearity reader took nan and inf as values and
 printed finite-looking figures. Each reader now refuses these, and the
 three tests pass.
 
+### 1.23 Delay bench: out's edge placed between points 4.5 ns apart
+The delay bench ran one 4 us transient a case with a 5 ns largest step, and
+its post script placed out's crossing of vdd/2 on the straight line between
+the two points around it. After the input edge ngspice widened its step
+while out was still flat, so out's edge fell between points up to 4.5 ns
+apart, and the line put the crossing early. A probe of the slowest case of
+a MIM-bypass version (ff, code +63, out falling) with a 0.05 ns step gave
+12.5 ns where the bench gave 10.6 ns; on the built core (run A's netlists)
+the worst case at ff is 7.72 ns, not 7.40 ns. The bench now starts each
+step from its operating point (rise and fall as two transients of 201 ns),
+holds the step at 0.05 ns or less, and its post script refuses an edge
+whose two points lie more than 0.1 ns apart (a test with 4 ns samples
+shows it). Every delay figure before this revision, in 1.10 and in the
+attempts of 2.4 up to 23, came from the old bench and is up to 2 ns low.
+
 ## 2. Limits missed and their attempts
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -338,24 +353,59 @@ corners run:
 | 22 | stage 2 fed by its own followers (2/0.5 at 5 uA), the load loop's MIM 20 x 20 um (0.8 pF) | schematic, ss ff / ff tt | 9.7 % | 8.5 ns |
 | 23 | 22 with a 14 x 14 um MIM (0.4 pF) | schematic, ss ff / ff tt | 16.4 % | 7.8 ns |
 
-The MIM bypass meets the overshoot row, but the delay then grows with b and
-misses 10 ns at ff once the core's parasitics are added (21): the slow case
+The MIM bypass meets the overshoot row, but the delay then grows with b
+and misses 10 ns at ff once the core's parasitics are added (21): the slow case
 is still code +63 with out falling. Taking stage 2's gates off P (22, 23)
-lowers C_P to about 80 fF and gives the best pair on the schematic, with no
-margin once extracted parasitics add about 1.5 ns as they did for the built
-core. The next step would be attempt 22 with the load loop's P node lighter
-still (the follower sink's drain and the load's gate), drawn; it was not
-taken further here because it needs two more followers in their own
-isolated wells in the layout. The built core keeps the MOS bypass.
+lowers C_P to about 80 fF. The delay figures of attempts 1 to 23 come from
+the delay bench before its time-step fault was found (1.23) and are up to
+2 ns low: a probe of attempt 21's slowest case with a 0.05 ns step gave
+12.5 ns, not 10.6 ns.
 
-The delay row was met before and is locked, so the loads keep the bypass
-(attempt "as built", with the sense loop's capacitor to vss): the core rows
-(core_loop_overshoot in docslice_core and core_overshoot in docslice, both
-on the extracted core: 49.1 % at ss) stay open in the pending list with
-these attempts. Keeping the starved load above 6 uA (15, 16) did not
-speed up the slow case, so its cause under damping is not found yet; a
-transient of that case showed o1 slewing at about 0.1 V/ns from its rail
-once P1 - P2 had settled at +10 mV.
+Attempts 24 to 35 use the mended delay bench (worst of its twelve cases at
+ff, 125 C, 1.98 V, the corner where every version was slowest) and the core
+bench at ss; schematic cells unless said. The runs are local `signoff sim`
+runs of variant netlists, not committed. On this bench the built core gives
+6.76 ns on the schematic and 7.71 ns with the core extracted.
+
+| attempt | change | overshoot | delay | other rows |
+|---|---|---|---|---|
+| 24 | the 8/4 MOS capacitors from D to vss (no D-to-P bypass), stage 2 as built | 6.2 % (5.4 % extracted, drawn, DRC and LVS clean) | 15.5 ns | |
+| 25 | 24, stage-2 cascodes at half width (xmc4/6 8/0.25, xmc7/8 3/0.5) | | 11.6 ns | |
+| 26 | 24, cascodes 4/0.25 and 1.5/0.5, M7/M8 4/0.5 | | 9.0 ns | sat margin -0.001 V (xm4a, ss -40 C), 0.008 V (xm7, ff -40 C) |
+| 27 | 24, copies at 2.5 times the load (M4/M6 8 + 8 + 4 /0.5), cascodes as 26, M7/M8 5/0.5 | | 7.9 ns | sat margin -0.026 V (xm4a, ss -40 C; xm7, ff 125 C); stage-2 gain 46 at ss; supply 168 uA, over the 165 uA target |
+| 28 | 27 with PMOS cascodes 8/0.25 and the cascode bias diodes scaled to the new densities (xmpb 0.42/1.1, 0.42/0.8 or 0.5/0.8; xmnb 0.42/7.4) | | 11.3 ns (NMOS cascodes 6/0.5) | sat margin at best 0.074 V (xmpb 0.5/0.8): xmpn and xm4a share about 0.16 V; xmc7 -0.17 V with xmnb scaled |
+| 29 | 24, 2.5 times, PMOS cascodes as built, NMOS cascodes 1.5/0.5, M7/M8 5/0.5 | | 8.1 ns (9.4 ns with the core of 24 extracted) | sat margin -0.039 V (xm7, ff 125 C); stage-2 gain 122 at ss |
+| 30 | 29 with NMOS cascodes 1.5/0.15 or 2/0.25 | | 8.6 / 8.8 ns | stage-2 gain 124 / 332 at ss; sat margin 0.04 V |
+| 31 | 29 with NMOS cascodes 2/0.5 or 1.5/0.5, M7/M8 6 or 8/0.5, xmnb 0.5/4 or 0.45/4 | | 8.9 / 8.7 ns | sat margin 0.036 V (xm7, ff -40 C) |
+| 32 | 24 with 0.5 pF MOS capacitors on the cascode bias nodes pc and nc | | 15.0 ns | |
+| 33 | followers at 20 uA (8/0.5, sinks 60/4), 4/4 from D to vss | 13.2 % | 13.3 ns | |
+| 34 | stage 2 on its own followers from D (4/0.5 at 10 uA, own wells), M7/M8 4/0.5, 4/4 from D to vss | 10.0 % | 12.4 ns | |
+| 35 | 34 with 6/4 from D to vss | 3.5 % | 13.8 ns | |
+
+A probe of each slowest case (code +63, out falling, ff) shows where the
+time goes. In the built core P1 - P2 crosses zero 2.4 ns after the input
+and then overshoots to +25 mV, three times its final value, for about 3 ns:
+the underdamped loads drive stage 2 hard, and out falls at 7.7 ns. Once the
+loads are damped (24, 34), P (or stage 2's own follower outputs) settles at
+its final +7 mV about 4 ns after the input, and stage 2 then needs 6 to 10 ns more: o1
+starts at its low rail (0.06 V), where xmc8 and M8 are in triode with a8 at
+0.05 V, and about K gm1 x 7 mV = 3 uA must lift o1 to the inverter's
+threshold (0.92 V at ff, 1.98 V) and restore the channel charge of xmc8 and
+M8 as a8 rises to 0.45 V. Stage 2 gets faster with smaller NMOS cascodes and
+mirror (25 to 31) or more current (27), but those versions miss the
+saturation row (at least 0.1 V) or DR6 (gain at least 400), or the supply
+target of 165 uA (25 % under the locked 220 uA) once combined with extra
+followers. No version met both the overshoot and the delay rows with every
+other row held. The built core keeps the D-to-P MOS bypass (attempt "as
+built"); a fourth block, a gain stage between the preamp and stage 2 or a
+clamp that keeps o1 off its rails, is the step not taken.
+
+The delay row was met before and is locked, so the loads keep the bypass:
+the core rows (core_loop_overshoot in docslice_core and core_overshoot in
+docslice, both on the extracted core: 49.1 % at ss) stay open in the
+pending list with these attempts. Keeping the starved load above 6 uA (15,
+16) did not speed up the slow case; the probes above give its cause under
+damping.
 
 ## 3. Corner crossings
 
