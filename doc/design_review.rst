@@ -4,7 +4,8 @@ docslice design review
 
 The plan was reviewed before any circuit existed (DR1 to DR7), a second
 review of the plan added R2.1 to R2.3, and a review of the first whole
-circuit on the schematic added R3.1 to R3.9. Each row gives the failing
+circuit on the schematic added R3.1 to R3.9; R4.1 was found while probing
+the delay of the damped versions of R3.4. Each row gives the failing
 case, its severity, the fix, the run that covers it and its state. The
 state is that of the ``.ci/run`` of this revision (``signoff run
 signoff/docslice.toml``, schematic figures unless the row says extracted);
@@ -136,7 +137,8 @@ rows still open are listed with their figures in ``signoff/pending``.
        schematic); the Bode bench is removed. The sense loop's capacitor
        went from F-to-PF to F-to-vss and F now settles without overshoot.
        The loads overshoot by about 45 %: every damped version tried missed
-       the delay row at ff (design notes, 2.4)
+       the delay row at ff, or, with a faster stage 2, the saturation-margin
+       row, DR6 or the supply target (design notes, 2.4)
      - core bench
      - open (signoff/pending)
    * - R3.5
@@ -177,4 +179,14 @@ rows still open are listed with their figures in ``signoff/pending``.
        crossings are run by ``make crossings`` and recorded in the design
        notes, section 3
      - ``signoff/pending``
+     - held
+   * - R4.1
+     - the delay bench placed out's edge on a straight line between points
+       up to 4.5 ns apart (5 ns largest step over a 4 us transient), up to
+       2 ns early; the model bench's delay table had the same fault
+     - high
+     - each edge a 201 ns transient from its own operating point with the
+       step held at 0.05 ns; the post scripts refuse an edge whose points
+       lie more than 0.1 ns apart; the model's tables refitted
+     - delay bench, model bench, ``make test``
      - held

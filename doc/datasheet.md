@@ -18,13 +18,13 @@ out.
 ## 1. Figures and their runs
 
 Every figure names where it comes from. Transistor figures come from
-`signoff run signoff/docslice.toml` on commit 94f9f49 (run A), with the
+`signoff run signoff/docslice.toml` on commit e405d73 (run B), with the
 preamp and the shunt cell simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. signoff marks
 such mixed runs "on the schematic" in its table. Figures of the drawn core
 alone come from `signoff run signoff/docslice_core.toml` on the same commit.
 Model figures come from the real-number model `model/docslice_model.sv` with
-the tables `model/params/CORNER.txt`, which the model bench of run A refits
+the tables `model/params/CORNER.txt`, which the model bench of run B refits
 and checks. The three sign-off corners are:
 
 | corner | process | supply | temperature | resistors and capacitors |
@@ -90,37 +90,38 @@ and what the figure comes from.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 2 | run A, extracted core |
-| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | tt sample 2 | run A, extracted core |
-| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run A, extracted core |
-| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.377 mV | tt sample 4 | run A, extracted core |
-| trim reach up and down from the code centre | >= 20 mV | 22.25 / 22.27 mV | ff | run A, extracted core |
-| steps of the wrong sign | 0 | 0 | all | run A, extracted core |
-| each of the 127 steps | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | run A, extracted core |
-| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.411 mV | tt sample 2 | run A, extracted core |
-| stretch: the same within 1 mV | +-1 mV | 0.411 mV | tt sample 2 | run A, extracted core |
-| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.04 mV | ss | run A, extracted core |
-| delay, 10 mV overdrive after 100 mV underdrive | <= 10 ns | 7.40 ns | ff | run A, extracted core |
-| stretch: the same within 5 ns | <= 5 ns | 7.40 ns (missed) | ff | run A, extracted core |
-| supply current at the trip, full-scale code, 1.8 V, 27 C | <= 220 uA | 149.8 uA | tt | run A, extracted core |
-| tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run A, extracted core |
-| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run A, extracted core |
+| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 2 | run B, extracted core |
+| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | tt sample 2 | run B, extracted core |
+| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run B, extracted core |
+| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.377 mV | tt sample 4 | run B, extracted core |
+| trim reach up and down from the code centre | >= 20 mV | 22.25 / 22.27 mV | ff | run B, extracted core |
+| steps of the wrong sign | 0 | 0 | all | run B, extracted core |
+| each of the 127 steps | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | run B, extracted core |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.411 mV | tt sample 2 | run B, extracted core |
+| stretch: the same within 1 mV | +-1 mV | 0.411 mV | tt sample 2 | run B, extracted core |
+| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.04 mV | ss | run B, extracted core |
+| delay, 10 mV overdrive after 100 mV underdrive | <= 10 ns | 7.71 ns | ff | run B, extracted core |
+| stretch: the same within 5 ns | <= 5 ns | 7.71 ns (missed) | ff | run B, extracted core |
+| supply current at the trip, full-scale code, 1.8 V, 27 C | <= 220 uA | 149.8 uA | tt | run B, extracted core |
+| tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run B, extracted core |
+| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run B, extracted core |
 | closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 49.1 % (missed) | ss | core alone, extracted |
-| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | -0.165 mV | ss sample 1 | run A, model and extracted core |
-| outputs unknown after reset | 0 | 0 | | run A, RTL in Icarus |
-| failures of the tester-mode bench around the model | 0 | 0 | | run A, RTL and model in Icarus |
-| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run A, routed logic |
-| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run A, routed logic |
-| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run A, routed logic |
+| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | -0.165 mV | ss sample 1 | run B, model and extracted core |
+| outputs unknown after reset | 0 | 0 | | run B, RTL in Icarus |
+| failures of the tester-mode bench around the model | 0 | 0 | | run B, RTL and model in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run B, routed logic |
+| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run B, routed logic |
+| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run B, routed logic |
 
 The core's overshoot row is the one row of the specification not met. The
 overshoot is about C_P / b, the ratio of the capacitance on the followers'
-outputs to the D-to-P bypass that keeps the delay row met. Twenty-three
-versions are recorded in the design notes, section 2.4; MIM bypasses meet the
-row on the schematic but then miss the delay row at ff on the extracted
-estimate. The item stands in `signoff/pending` with its figure.
+outputs to the D-to-P bypass that keeps the delay row met. Thirty-five
+versions are recorded in the design notes, section 2.4: damped loads meet the
+row but then miss the delay row at ff, and the faster second stages tried
+miss the saturation-margin row, the stage-2 gain row or the supply target.
+The item stands in `signoff/pending` with its figure.
 
-The design review's own rows (`doc/design_review.rst`) are met in run A:
+The design review's own rows (`doc/design_review.rst`) are met in run B:
 residual input difference in test mode 0.0094 mV (limit 0.2 mV), trim step
 at -40 and 125 C within +2.4 % of 27 C (limit +-5 %), stage-2 gain 1108
 (at least 400), DAC settling 504 ns at ss (at most 1000 ns), feedback
@@ -132,7 +133,7 @@ Vds - Vdsat on every biased device (0.1 V).
 ### 5.1 Untrimmed offset
 
 The untrimmed offset, with the DAC at its code centre, has a sigma of
-5.10 mV over ten mismatch samples at tt (run A, extracted core). The trim
+5.10 mV over ten mismatch samples at tt (run B, extracted core). The trim
 reach of 22.3 mV at its narrowest corner covers 4.4 sigma.
 
 ### 5.2 Trim transfer
@@ -140,7 +141,7 @@ reach of 22.3 mV at its narrowest corner covers 4.4 sigma.
 The trim moves the offset down as the level index rises (level 64 is code
 +0, level 63 code -0). Figure 1 shows the offset at each level from the
 code centre, and each step, at every corner at the corner's own temperature
-(run A's trim bench, extracted core).
+(run B's trim bench, extracted core).
 
 ![Trim transfer and step](plot_trim.png)
 
@@ -165,7 +166,7 @@ the same rows, at each corner's own temperature, are in section 4.
 
 Each mismatch sample is trimmed at 27 C by the search's own rule, which
 leaves the offset in [0, one step), and is then measured at -40 and 125 C
-without a new trim. Figure 2 shows the ten samples at each corner (run A,
+without a new trim. Figure 2 shows the ten samples at each corner (run B,
 extracted core). The worst offset at the ends is 0.411 mV (tt sample 2),
 within the 1 mV stretch row.
 
@@ -180,7 +181,7 @@ The model predicts a sample's trimmed offset from its untrimmed offset at
 the code centre at -40, 27 and 125 C and the code that the search found,
 with the step and its temperature dependence from the nominal tables of the
 same corner. Figure 3 shows the model minus the transistors for three
-samples a corner (run A). The worst difference, -0.165 mV, belongs to sample
+samples a corner (run B). The worst difference, -0.165 mV, belongs to sample
 1, whose own step between the code centre and its code (+8) is about 4 %
 below the nominal step; the model has no way to know a sample's step, so
 this part grows with the code.
@@ -194,13 +195,15 @@ this part grows with the code.
 
 Figure 4 gives the delay from the input crossing the trip to out crossing
 half the supply, after a 100 mV underdrive, for overdrives of 2 to 50 mV
-(nominal circuit, 27 C, code +0, CM 1.0 V, run A's model bench). Above
-2 mV of overdrive the delay hardly depends on it, and at 20 and 50 mV it
-varies by up to 1.3 ns without a trend. The model's t_d = t0 + q /
-overdrive, fitted to these points, follows them within 0.7 ns at tt and
-ss and 0.9 ns at ff. The locked delay row
-(10 mV overdrive, every corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met
-with 7.40 ns at ff; its slowest case is code +63 with out falling.
+(nominal circuit, 27 C, code +0, CM 1.0 V, run B's model bench). The delay
+falls steadily with the overdrive, from 5.9 to 8.3 ns at 2 mV to 3.3 to
+5.1 ns at 50 mV, and out falling is the slower edge at every corner. The
+model's t_d = t0 + q / overdrive, fitted to these points, follows them
+within 0.74 ns at tt, 0.78 ns at ss and 0.72 ns at ff; the model is slower at 2 and
+50 mV and faster at 5 and 10 mV. The locked delay row (10 mV overdrive, every
+corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met with 7.71 ns at ff; its
+slowest case is code +63 with out falling. Run A's benches placed out's edge
+between time points up to 4.5 ns apart and gave 7.40 ns (design notes, 1.23).
 
 ![Delay against overdrive](plot_delay.png)
 
@@ -211,14 +214,14 @@ doc/plots.py).*
 
 The comparator draws 149.8 uA at 1.8 V, 27 C, tt, with the code at full
 scale and the input ramped slowly across the trip, where the inverter and
-the buffer draw most (run A). The margin to the 220 uA limit is 32 %.
+the buffer draw most (run B). The margin to the 220 uA limit is 32 %.
 
 ## 8. Trim logic
 
 The search runs on the level index, keeps a trial bit while out is low, and
 waits 20 clocks a decision, so comp is sampled 18 clocks after the code
 changes. The model's worst settling time for a decision (DAC settling plus
-the delay at half a step of overdrive) is 502 ns at ss, against 900 ns at
+the delay at half a step of overdrive) is 515.8 ns at ss, against 900 ns at
 20 MHz. The tester-mode bench (`make logic-bench`) runs the logic against
 the model at each corner's table over 300 seeded cases a corner, with
 temperatures from -40 to 125 C, a quarter of them at 20 MHz, and counts
@@ -227,12 +230,12 @@ shift-out, load, reset, test-falling and start-held case that misbehaves,
 and every decision with at least half a step of overdrive taken before the
 model's out had settled. Decisions closer to the trip are counted but not
 failed, since either outcome leaves the code within one step of the optimum.
-Run A gave no failure.
+Run B gave no failure.
 
 The logic goes through the kit's stock OpenROAD flow (`make flow-bench`, on
 sky130hd): 256 cells on a 76 x 76 um die, timed and repaired at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty in one session at a
-50 ns clock with a 5 % derate. Run A gave 35.30 ns of setup slack and
+50 ns clock with a 5 % derate. Run B gave 35.30 ns of setup slack and
 0.155 ns of hold slack, with no routing, antenna or DRC violation.
 
 ## 9. Layout of the core
@@ -262,7 +265,7 @@ compares it with docslice.
 | quantity | floating-gate OTA, Table II case 3 | docslice |
 |---|---|---|
 | trim element | two floating gates, continuous | 7-bit resistor-string DAC on two shunt gates |
-| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.002 to 0.373 mV over 30 samples (run A) |
+| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.002 to 0.373 mV over 30 samples (run B) |
 | offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.411 mV at -40 and 125 C |
 | samples and corners | one 15 mV offset, typical | 30 mismatch samples over tt, ss and ff |
 | tail and feedback current | 10 uA tail, 18 uA feedback | 24 uA pair, shunt current returned by the mirror |

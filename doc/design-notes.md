@@ -430,11 +430,14 @@ shunt) and the other blocks on the schematic, nominal devices; it took about
 | dacsettle | <= 1000 ns | 504 | 395 | 396 | 450 | 488 |
 | lsb, dr5_lsb_tempco | +-5 % | +1.9 | +1.4 | +2.4 | +2.7 | +4.1 |
 | cm, cm_shift | <= 1.5 mV | 1.04 | 0.64 | 0.45 | 0.65 | 0.68 |
-| delay | <= 10 ns | 6.0 | 6.0 | 7.4 | 5.8 | 6.0 |
+| delay | <= 10 ns | 6.71 | 7.41 | 7.71 | 6.53 | 8.00 |
 
 Every row holds at every crossing but the core's overshoot, which misses at
 all of them as at the sign-off corners (2.4). The trim step's tempco comes
 closest to its limit with the resistors high at the fast hot corner (+4.1 %
 at 125 C), and the saturation margin with the resistors low at the slow cold
 corner (0.104 V, the stage-2 NMOS cascode xmc7 at 125 C). The start-up bench was not
-run at the crossings; it runs at the three sign-off corners in CI.
+run at the crossings; it runs at the three sign-off corners in CI. The delay row was run again at the five
+crossings with the mended bench (1.23; `signoff sim benches/crossings.toml
+delay`, commit e405d73): the old bench had given 6.0, 6.0, 7.4, 5.8 and
+6.0 ns. With the mended bench the slowest crossing is ff_res_high, 8.00 ns.
