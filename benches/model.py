@@ -18,7 +18,7 @@ nominal deck, mismatch switched off, CM 1.0 V:
   at -40, 27 and 125 C, with the servo checked at levels 0, 63, 64 and
   127 at each temperature; at 27 C and level 64 the delay of out after a
   100 mV underdrive for each overdrive of OVERDRIVES_MV, both edges, each
-  edge a 201 ns transient from its own operating point with the step held
+  edge a 101 ns transient from its own operating point with the step held
   at 0.05 ns; the settling of G1 - G2 after full-scale code steps.
 DAC deck, mismatch switched off: the DAC and its bias alone, with S held
   where the whole circuit puts it, G1 - G2 at every level at 27 C. Every
@@ -168,8 +168,8 @@ def nominal_deck(header, netlist):
                   "let t = $cmv + $trip - %g" % o, "set v3 = \"$&t\""]
         # each edge from its own operating point, the step held at 0.05 ns
         for edge, a, b in (("rise", "$v0", "$v1"), ("fall", "$v2", "$v3")):
-            lines += ["alter @vinp[pwl] = [ 0 %s 1n %s 2n %s 201n %s ]" % (a, a, b, b),
-                      "tran 0.01n 201n 0 0.05n",
+            lines += ["alter @vinp[pwl] = [ 0 %s 1n %s 2n %s 101n %s ]" % (a, a, b, b),
+                      "tran 0.01n 101n 0 0.05n",
                       "let vd = v(inp) - v(inn) - $trip",
                       "wrdata delay_%d_%s.txt vd v(out)" % (vod, edge),
                       "destroy all"]

@@ -185,7 +185,7 @@ rows still open are listed with their figures in ``signoff/pending``.
        up to 4.5 ns apart (5 ns largest step over a 4 us transient), up to
        2 ns early; the model bench's delay table had the same fault
      - high
-     - each edge a 201 ns transient from its own operating point with the
+     - each edge a 101 ns transient from its own operating point with the
        step held at 0.05 ns; the post scripts refuse an edge whose points
        lie more than 0.1 ns apart; the model's tables refitted
      - delay bench, model bench, ``make test``

@@ -160,7 +160,7 @@ def pwl(points, t):
 # the input difference crosses zero 0.909 ns into its 1 ns steps at 1 and 3 us
 # inp - inn - trip crosses 0 part-way into its 1 ns edge at 1 ns
 T_IN = {True: 1e-9 + 1e-9 * 0.1 / (0.1 + VOD), False: 1e-9 + 1e-9 * 0.1 / (0.1 + VOD)}
-T_END = 201e-9
+T_END = 101e-9
 
 
 def vd_points(rising):

@@ -88,8 +88,10 @@ e405d73 (run B, also named by the datasheet). Run B differs from the
 earlier run A (commit 94f9f49) only in the delay rows: the delay bench and
 the model bench's delay transients now hold a 0.05 ns time step (design
 notes, 1.23), and every other value of run B's values.csv equals run A's.
-The commits after e405d73 change documents and one plot only, and the
-clean-clone `.ci/run` of the last of them repeats the run. The
+The commits after e405d73 change documents, one plot and the length of the
+delay benches' transients after the edge (200 to 100 ns, which gives the same
+figures and saves CI time), and the clean-clone `.ci/run` of the last of them
+repeats the run. The
 preamp and the shunt cell are simulated from their extracted layout
 (capacitance) in every bench, and the other blocks from their schematics;
 signoff marks such mixed runs "on the schematic" in its table, and its notes

@@ -239,7 +239,7 @@ apart, and the line put the crossing early. A probe of the slowest case of
 a MIM-bypass version (ff, code +63, out falling) with a 0.05 ns step gave
 12.5 ns where the bench gave 10.6 ns; on the built core (run A's netlists)
 the worst case at ff is 7.72 ns, not 7.40 ns. The bench now starts each
-step from its operating point (rise and fall as two transients of 201 ns),
+step from its operating point (rise and fall as two transients of 101 ns),
 holds the step at 0.05 ns or less, and its post script refuses an edge
 whose two points lie more than 0.1 ns apart (a test with 4 ns samples
 shows it). Every delay figure before this revision, in 1.10 and in the
