@@ -48,7 +48,8 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import wrdata  # noqa: E402
 import dacsettle_post  # noqa: E402
-from delay_post import MAX_GAP, T_EDGE, crossing  # noqa: E402
+import delay_post  # noqa: E402
+from delay_post import crossing  # noqa: E402
 import fit  # noqa: E402
 
 HD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
@@ -290,21 +291,11 @@ def read_transfer(path, limit=200):
 
 
 def edge_delay(t, vd, out, half, rising):
-    """Delay (ns) of one overdrive transient: from the input difference
-    crossing the trip after its step at 1 ns to out's first crossing of half
-    the supply the same way. A missing edge, out crossing the other way
-    first, or samples more than delay_post.MAX_GAP apart at out's edge,
-    raise."""
-    t_in = crossing(t, vd, 0.0, rising, T_EDGE)
-    if t_in is None or t_in > T_EDGE + 2e-9:
-        raise ValueError("input edge after %g s not found" % T_EDGE)
-    t_out = crossing(t, out, half, rising, t_in, MAX_GAP)
-    if t_out is None:
-        raise ValueError("out edge not found")
-    back = crossing(t, out, half, not rising, T_EDGE)
-    if back is not None and back < t_out:
-        raise ValueError("out crosses the other way before its edge")
-    return (t_out - t_in) * 1e9
+    """Delay (ns) of one overdrive transient, by the delay bench's own rule
+    (delay_post.delay, with the input difference crossing 0): a missing
+    edge, out crossing the other way first, or samples more than
+    delay_post.MAX_GAP apart at out's edge, raise."""
+    return delay_post.delay(t, vd, out, 0.0, half, rising)[0] * 1e9
 
 
 def run_model(folder, params, sample, level):

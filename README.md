@@ -90,8 +90,10 @@ the model bench's delay transients now hold a 0.05 ns time step (design
 notes, 1.23), and every other value of run B's values.csv equals run A's.
 The commits after e405d73 change documents, one plot and the length of the
 delay benches' transients after the edge (200 to 100 ns, which gives the same
-figures and saves CI time), and the clean-clone `.ci/run` of the last of them
-repeats the run. The
+figures and saves CI time) and the model bench's reading of an edge, which
+now calls the delay bench's own rule (the same figures on run B's
+waveforms), and the clean-clone `.ci/run` of the last of them repeats the
+run. The
 preamp and the shunt cell are simulated from their extracted layout
 (capacitance) in every bench, and the other blocks from their schematics;
 signoff marks such mixed runs "on the schematic" in its table, and its notes

@@ -195,13 +195,15 @@ this part grows with the code.
 
 Figure 4 gives the delay from the input crossing the trip to out crossing
 half the supply, after a 100 mV underdrive, for overdrives of 2 to 50 mV
-(nominal circuit, 27 C, code +0, CM 1.0 V, run B's model bench). The delay
+(nominal circuit, 27 C, code +0, CM 1.0 V, run B's model bench, extracted
+core). The delay
 falls steadily with the overdrive, from 5.9 to 8.3 ns at 2 mV to 3.3 to
 5.1 ns at 50 mV, and out falling is the slower edge at every corner. The
 model's t_d = t0 + q / overdrive, fitted to these points, follows them
 within 0.74 ns at tt, 0.78 ns at ss and 0.72 ns at ff; the model is slower at 2 and
 50 mV and faster at 5 and 10 mV. The locked delay row (10 mV overdrive, every
-corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met with 7.71 ns at ff; its
+corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met with 7.71 ns at ff (run
+B, extracted core); its
 slowest case is code +63 with out falling. Run A's benches placed out's edge
 between time points up to 4.5 ns apart and gave 7.40 ns (design notes, 1.23).
 

@@ -236,14 +236,25 @@ its post script placed out's crossing of vdd/2 on the straight line between
 the two points around it. After the input edge ngspice widened its step
 while out was still flat, so out's edge fell between points up to 4.5 ns
 apart, and the line put the crossing early. A probe of the slowest case of
-a MIM-bypass version (ff, code +63, out falling) with a 0.05 ns step gave
-12.5 ns where the bench gave 10.6 ns; on the built core (run A's netlists)
-the worst case at ff is 7.72 ns, not 7.40 ns. The bench now starts each
+attempt 21's extracted estimate (ff, code +63, out falling) with a 0.05 ns
+step gave 12.5 ns where the bench gave 10.6 ns; on the built core (run A's
+netlists, extracted core) the worst case at ff is 7.72 ns, not 7.40 ns. The
+model bench's delay transients had the same 5 ns step, so its delay table
+(q of 1.1 to 3.7 ns mV) was refitted (q of 4.3 to 6.4 ns mV). The bench now starts each
 step from its operating point (rise and fall as two transients of 101 ns),
 holds the step at 0.05 ns or less, and its post script refuses an edge
 whose two points lie more than 0.1 ns apart (a test with 4 ns samples
 shows it). Every delay figure before this revision, in 1.10 and in the
 attempts of 2.4 up to 23, came from the old bench and is up to 2 ns low.
+
+### 1.24 CI at the edge of its 30 minutes
+With 201 ns transients for each edge, the clean-clone `.ci/run` took
+29.9 minutes (commit 74cef10). The transients now end 100 ns after the
+edge (the probes of 2.4 show every loop settled within about 30 ns of the
+edge); the delay and model benches gave
+the same figures to the last digit (the delay bench at every corner and the
+model bench at ff, then the whole CI run on 06cadbf, 26.3 minutes, its
+values.csv equal to run B's).
 
 ## 2. Limits missed and their attempts
 
