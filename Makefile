@@ -3,7 +3,7 @@
 # ============================================================================
 PYTHON ?= python3
 
-.PHONY: all cells logic model model-params linearity test trim reset-test crossings clean
+.PHONY: all cells logic model model-params linearity test trim reset-test crossings step-plot clean
 
 # the logic's OpenROAD flow is built by its own bench (make flow-bench), so
 # that it runs beside the other benches
@@ -74,7 +74,7 @@ trim: all
 # Each block's shortest bench at the crossings that the specification's ranges
 # allow (benches/crossings.toml), outside CI; one line a row in summary.txt
 CROSS_BENCHES := testsw sat fbratio core tailfb stage2 dacsettle lsb cm delay
-CROSS_CORNERS := ss,ff_hot_low,ff,ss_res_low,ff_res_high
+CROSS_CORNERS := ss,ff_hot_low,ff,ss_res_low,ff_res_high,ss_hot_res_high,ss_hot_res_low
 
 crossings: all
 	mkdir -p build/crossings
@@ -84,6 +84,12 @@ crossings: all
 	done
 	grep -h "^row \|: sim failed\|not measured" build/crossings/*.log > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
+
+# ---------------------------------------------------------------- step plot
+# the datasheet's D1 step (doc/plot_step.png) from the core bench's waveform
+# at ss, level 64, of the last `signoff run signoff/docslice_core.toml`
+step-plot:
+	$(PYTHON) doc/step_plot.py build/signoff/docslice_core/spec/core/ss/core_64 doc/plot_step.png "ss, level 64, extracted core"
 
 # ---------------------------------------------------------------- tests
 test: logic

@@ -12,11 +12,13 @@ supply bench: supply current with the clock running, full-scale codes
 *             16 steps over +-60 mV), then the input ramps from the trip
 *             - 0.5 mV to the trip + 0.5 mV between 1 and 11 us, so that o1
 *             crosses the output inverter's threshold slowly; 12 us,
-*             written from 1 us on. A ramp in which out never rises voids
-*             the run.
+*             written from 1 us on.
 * Each state's i(vidd) goes to a file (idd_STATE_SIGN) and
 * supply_post.py averages it over every window of one clock period
 * (100 ns, sliding) and prints the largest average over the three states.
+* The trip state's v(out) and v(vdd) go to out_trip_SIGN: supply_post.py
+* voids the run when out does not cross vdd/2 upward from 1 us to 12 us,
+* for either sign (a failed meas would keep the first sign's value).
 * Figures: idd_ua (2 values, +63 then -63).
 .param cm=1.0
 .include $ROOT/cells/docslice.spice
@@ -133,11 +135,9 @@ foreach sign 0 1
   alter @vinn[pwl] = [ 0 $n0 1u $n0 11u $n1 12u $n1 ]
   tran 0.1n 12u 1u 5n
 
-  * out must rise on the ramp: a failed measure voids the run
-  meas tran tup when v(out)=$half rise=1
-  let t = (tup - 1u)*1e5
-  echo dbg sign $sign state trip out_rises_at_mv_past_start $&t
+  * out must rise on the ramp: supply_post.py reads it from out_trip_SIGN
   wrdata idd_trip_{$sign} i(vidd)
+  wrdata out_trip_{$sign} v(out) v(vdd)
   destroy all
 end
 .endc

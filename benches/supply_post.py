@@ -7,6 +7,12 @@
 clock period (100 ns) that fits in the file, sliding in 1 ns steps, and the
 largest average over the states of a code is printed as idd_ua, code +63
 (sign 0) first.
+
+The trip state's v(out) and v(vdd) are in out_trip_SIGN (wrdata: time and
+value of each). out must cross vdd/2 upward between the ramp's start (1 us)
+and the end of the run (12 us; the ramp stops at 11 us and holds): a sign
+whose out does not, or whose file is missing or cannot be read, voids the
+run, which then prints no figure and exits 1.
 """
 import math
 import os
@@ -16,6 +22,11 @@ PERIOD = 100e-9
 STEP = 1e-9
 STATES = ("p50", "m50", "trip")
 SIGNS = (0, 1)
+RAMP_START = 1e-6       # trip state: the input ramps 1 mV from 1 us to 11 us
+RAMP_STOP = 11e-6
+RUN_END = 12e-6
+RAMP_MV = 1.0
+SLACK = 10e-9           # first and last points of the written run
 
 
 def read_wave(path):
@@ -41,6 +52,53 @@ def read_wave(path):
     if len(times) < 2:
         raise ValueError("%s: no data" % path)
     return times, values
+
+
+def read_out(path):
+    """Times, v(out) and v(vdd) of a four-column wrdata file, times rising."""
+    times, out, vdd = [], [], []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip():
+                continue
+            cols = line.split()
+            if len(cols) != 4:
+                raise ValueError("%s:%d: expected 4 columns, found %d" % (path, n, len(cols)))
+            try:
+                x = [float(c) for c in cols]
+            except ValueError:
+                raise ValueError("%s:%d: not a number" % (path, n)) from None
+            if not all(math.isfinite(c) for c in x):
+                raise ValueError("%s:%d: not a number" % (path, n))
+            if x[2] != x[0]:
+                raise ValueError("%s:%d: time columns differ" % (path, n))
+            if times and x[0] < times[-1]:
+                raise ValueError("%s:%d: time runs backwards" % (path, n))
+            if times and x[0] == times[-1]:
+                out[-1], vdd[-1] = x[1], x[3]
+                continue
+            times.append(x[0])
+            out.append(x[1])
+            vdd.append(x[3])
+    if len(times) < 2:
+        raise ValueError("%s: no data" % path)
+    return times, out, vdd
+
+
+def rises_at(times, out, vdd, start=RAMP_START, end=RUN_END):
+    """Time of the first upward crossing of out through vdd/2 from start to
+    end, linear between points, or None. The wave must cover start to end."""
+    if times[0] > start + SLACK or times[-1] < end - SLACK:
+        raise ValueError("the run spans %.4g to %.4g s, not %.4g to %.4g s"
+                         % (times[0], times[-1], start, end))
+    for k in range(1, len(times)):
+        a = out[k - 1] - 0.5 * vdd[k - 1]
+        b = out[k] - 0.5 * vdd[k]
+        if a < 0 <= b:
+            t = times[k - 1] + (times[k] - times[k - 1]) * (-a) / (b - a)
+            if start <= t <= end:
+                return t
+    return None
 
 
 def window_max(times, values, period=PERIOD, step=STEP):
@@ -75,7 +133,24 @@ def window_max(times, values, period=PERIOD, step=STEP):
     return best, best_start
 
 
+def check_rise(folder, sign):
+    """The time at which out rises on the trip state's ramp; ValueError if
+    it does not."""
+    path = os.path.join(folder, "out_trip_%d" % sign)
+    times, out, vdd = read_out(path)
+    t = rises_at(times, out, vdd)
+    if t is None:
+        raise ValueError("sign %d state trip: out never crosses vdd/2 upward from %.3g to %.3g us"
+                         " (out %.3f V to %.3f V, vdd %.3f V): the run is void"
+                         % (sign, RAMP_START * 1e6, RUN_END * 1e6, out[0], out[-1], vdd[-1]))
+    return t
+
+
 def main(folder):
+    for sign in SIGNS:
+        t = check_rise(folder, sign)
+        past = RAMP_MV * (min(t, RAMP_STOP) - RAMP_START) / (RAMP_STOP - RAMP_START)
+        print("dbg sign %d state trip out_rises_at_us %.3f mv_past_start %.4f" % (sign, t * 1e6, past))
     for sign in SIGNS:
         worst = -math.inf
         for state in STATES:
@@ -94,4 +169,8 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
+    try:
+        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
+    except (OSError, ValueError) as err:
+        print("supply_post: %s" % err, file=sys.stderr)
+        sys.exit(1)

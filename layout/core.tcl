@@ -14,13 +14,13 @@
 # ---------------------------------------------------------------- sizes (um)
 # preamp
 set pr(pair)   {8 1}       ;# xm1a,b xm2a,b lvt, and their dummies
-set pr(load)   {8 0.5}     ;# xm3 xm5
+set pr(load)   {8 0.5 2}   ;# xm3 xm5: w l, each in 2 halves (A B B A)
 set pr(fol)    {4 0.5}     ;# xmf1 xmf2
 set pr(sink)   {30 4 2}    ;# xms1 xms2: w l nf
 set pr(cb)     {8 4 1}     ;# xcb1 xcb2
 set pr(tail)   {134 8 8}   ;# xmt
-# row 1's bus heights hold for a pair w of 8, a follower w >= 4 and a
-# sink finger w >= 12 (xms1 w / nf)
+# row 1's bus heights hold for a pair w of 8, a load half and a follower
+# w >= 4 and a sink finger w >= 12 (xms1 w / nf)
 # shunt
 set sh(unit)   {1 4}       ;# xms1a..d xms2a..d xmc1 xmc2, and dummies
 set sh(pf)     {4 2}       ;# xmpf xmpo
@@ -215,11 +215,13 @@ proc welltie {cell} {
 
 # ---------------------------------------------------------------- preamp
 # Row 1, one deep n-well: the pair dummy A B B A dummy in the S pocket;
-# above it xmf1 | xm3 xm5 (one ring) | xmf2, the followers in their pockets.
+# above it xmf1 | A B B A | xmf2: the loads xm3 (A) and xm5 (B) in halves
+# on one ring, the followers in their pockets.
 # xcb1 xms1 to its left and xms2 xcb2 to its right in the substrate.
 # Row 2: the tail xmt. met2 buses at fixed heights of the pair row:
 #   inp 4.35, S +-3, D1 +1, D2 -1, inn -4.35, vss -5.6; D1 D2 rise in met3
-#   to the loads' drains; P1 P2 run over the loads' top gate contacts.
+#   over the pair's drain strips to the load row's buses; P1 runs over A's
+#   top gate contacts, P2 under B's bottom ones.
 proc preamp {} {
     global pr
     cellname rename (UNNAMED) preamp
@@ -245,30 +247,52 @@ proc preamp {} {
     gvia xm2a b; gvia xm2b b; gbar xm2a t; gbar xm2b t
     hw m2 [dget xm1a cx] [dget xm1b cx] [gy xm1a t]
     hw m2 [dget xm2a cx] [dget xm2b cx] [gy xm2a b]
-    # loads on one ring, sources inside; followers beside them
+    # loads in halves A B B A on one ring (A xm3, B xm5): D1 on the outer
+    # strips, D2 on the inner, sources beside the rings between A and B;
+    # followers beside them
     set gap 1.0
-    lassign $pr(load) lw ll
+    lassign $pr(load) lw ll lh
+    set lw [expr {$lw / double($lh)}]
     lassign $pr(fol) fw fl
     set lp [expr {$ll + 0.29 + 1.14}]
     set yu [expr {[lindex $pairb 3] + $gap + $lw/2.0 + 1.1}]
-    dev xm3 pfet_01v8 $lw $ll 1 [expr {-$lp/2.0}] $yu
-    dev xm5 pfet_01v8 $lw $ll 1 [expr {$lp/2.0}] $yu
-    dev xmf1 nfet_01v8 $fw $fl 1 [list r [expr {[lindex [bbox xm3] 0] - $gap}]] $yu
-    dev xmf2 nfet_01v8 $fw $fl 1 [list l [expr {[lindex [bbox xm5] 2] + $gap}]] $yu
+    set loads {xm3a xm5a xm5b xm3b}
+    foreach n $loads k {0 1 2 3} {
+        dev $n pfet_01v8 $lw $ll 1 [expr {($k - 1.5) * $lp}] $yu
+    }
+    dev xmf1 nfet_01v8 $fw $fl 1 [list r [expr {[lindex [bbox xm3a] 0] - $gap}]] $yu
+    dev xmf2 nfet_01v8 $fw $fl 1 [list l [expr {[lindex [bbox xm3b] 2] + $gap}]] $yu
     # deep n-well over row 1, holes for the S, P1 and P2 pockets
-    set dn [bgrow [bunion $pairb [bbox xm3 xm5 xmf1 xmf2]] 1.03]
+    set dn [bgrow [bunion $pairb [bbox {*}$loads xmf1 xmf2]] 1.03]
     pocket $dn [list $pairb [bbox xmf1] [bbox xmf2]]
     lassign $dn dx1 dy1 dx2 dy2
     set yv [expr {$dy2 + 0.03}]
     hw m2 [expr {$dx1 - 0.2}] [expr {$dx2 + 0.2}] $yv
     foreach x [list [expr {$dx1 + 1}] [expr {$dx2 - 1}]] { rvia $x $yv }
-    # vdd: load sources and their ring, in met3 to the ring's bus
-    set y [expr {$yu + 3}]
-    tie xm3 1 $y; tie xm5 0 $y; v1 0 $y; v2 0 $y; vw m3 0 $y $yv 0.4; v2 0 $yv
+    # vdd: load sources and the rings between A and B, met3 to the ring's bus
+    set y [expr {$yu + 1.5}]
+    tie xm3a 1 $y; tie xm5a 0 $y; tie xm5b 1 $y; tie xm3b 0 $y
+    foreach x [list [ringx xm3a r] [ringx xm3b l]] {
+        v1 $x $y; v2 $x $y; vw m3 $x $y $yv 0.4; v2 $x $yv
+    }
+    # load buses: D1 below the centre line, D2 above it; P1 on the top
+    # gates of A, P2 on the bottom gates of B (one bar, via at the centre)
+    set ydl(-1) [expr {$yu - 0.5}];  set ydl(1) [expr {$yu + 0.5}]
+    set xdl(-1) [sx xm3b 1];         set xdl(1) [sx xm5a 1]
+    set xdr(-1) [sx xm1a 1];         set xdr(1) [sx xm2b 0]
+    set yp(-1)  [gy xm3a t];         set yp(1)  [gy xm5a b]
+    set xpl(-1) [dget xm3b cx];      set xpl(1) 0
+    svia xm3a 0 $ydl(-1); svia xm3b 1 $ydl(-1)
+    svia xm5a 1 $ydl(1);  svia xm5b 0 $ydl(1)
+    gvia xm3a t; gvia xm3b t; gbar xm3a b; gbar xm3b b
+    gbar xm5a t; gbar xm5b t
+    rect m1 [expr {[sx xm5a 0] + 0.165}] [expr {$yu - $lw/2.0 - 0.16}] \
+        [expr {[sx xm5b 1] - 0.165}] [expr {$yu - $lw/2.0 - 0.435}]
+    v1 0 $yp(1)
     # substrate devices beside row 1
     set sgap 2.5
-    foreach s {-1 1} ld {xm3 xm5} fo {xmf1 xmf2} sk {xms1 xms2} cb {xcb1 xcb2} \
-            yd {1 -1} {
+    foreach s {-1 1} fo {xmf1 xmf2} sk {xms1 xms2} cb {xcb1 xcb2} yd {1 -1} \
+            fg {b t} fn {t b} {
         set e [expr {$s < 0 ? "r" : "l"}]
         set kin [expr {$s < 0 ? 1 : 0}]; set kout [expr {1 - $kin}]
         set edge [expr {$s < 0 ? $dx1 - 0.4 - $sgap : $dx2 + 0.4 + $sgap}]
@@ -278,26 +302,25 @@ proc preamp {} {
         lassign $pr(cb) cw cl cnf
         dev $cb nfet_01v8 [expr {$cw / double($cnf)}] $cl $cnf [list $e $edge] 0
         set ro [expr {$s < 0 ? "l" : "r"}]; set ri [expr {$s < 0 ? "r" : "l"}]
-        # D: pair drains and capacitor gate on the lower bus, met3 up to
-        # the load's drain, upper bus to the follower's gate
+        # D: pair drains and capacitor gate on the lower bus, met3 up over
+        # the pair's drain strip to the load bus, on to the follower's gate
+        # (D1 its bottom, D2 its top: each P comes in from its own side)
         set xf [dget $fo cx]; set xc [dget $cb cx]
         hw m2 [expr {$s < 0 ? [sx xm1b 0] + 0.16 : [sx xm2a 1] - 0.16}] $xc $yd
         gvia $cb t; vw m2 $xc $yd [gy $cb t]
-        set xd [sx $ld $kout]; set ydu [expr {$yu - 1}]
-        v2 $xd $yd; vw m3 $xd $yd $ydu 0.4; v2 $xd $ydu; svia $ld $kout $ydu
-        hw m2 $xd $xf $ydu
-        gvia $fo b; vw m2 $xf [gy $fo b] $ydu
+        set xd $xdr($s); set yl $ydl($s)
+        v2 $xd $yd; vw m3 $xd $yd $yl 0.4; v2 $xd $yl
+        hw m2 $xdl($s) $xf $yl
+        gvia $fo $fg; gbar $fo $fn; vw m2 $xf [gy $fo $fg] $yl
         # follower drain on vdd (met3), source and pocket on P
-        set y [expr {$yu + 1.7}]
+        set y [expr {$yu - $s * 1.7}]
         set x [sx $fo $kout]; v1 $x $y; v2 $x $y; vw m3 $x $y $yv 0.4; v2 $x $yv
-        tie $fo $kin [expr {$yu + 1.0}]; svia $fo $kin $y
-        # P: load gate (top), follower source, met3 down to the sink's drains
-        set yp [gy $ld t]
-        gvia $ld t; gbar $ld b; gbar $fo t
-        vw m2 [sx $fo $kin] $y $yp
+        tie $fo $kin [expr {$yu - $s * 1.0}]; svia $fo $kin $y
+        # P: load gates, follower source, met3 down to the sink's drains
+        vw m2 [sx $fo $kin] $y $yp($s)
         set xs [sx $sk [expr {$s < 0 ? 1 : $knf - 1}]]
-        hw m2 [dget $ld cx] $xs $yp
-        v2 $xs $yp; vw m3 $xs $yp -4.35 0.4; v2 $xs -4.35
+        hw m2 $xpl($s) $xs $yp($s)
+        v2 $xs $yp($s); vw m3 $xs $yp($s) -4.35 0.4; v2 $xs -4.35
         hw m2 [sx $sk 1] [sx $sk [expr {$knf - 1}]] -4.35 0.32
         for {set k 1} {$k <= $knf} {incr k 2} { svia $sk $k -4.35 }
         # vss at -5.6: sink sources, sink and capacitor rings
@@ -350,9 +373,9 @@ proc preamp {} {
     pin D1   [expr {$x-0.8}] 0.9 [expr {$x-0.3}] 1.1 m2
     set x [sx xm2b 0]
     pin D2   [expr {$x+0.3}] -1.1 [expr {$x+0.8}] -0.9 m2
-    set x [dget xm3 cx]; set y [gy xm3 t]
+    set x [dget xm3a cx]; set y $yp(-1)
     pin P1   [expr {$x-0.8}] [expr {$y-$a}] [expr {$x-0.3}] [expr {$y+$a}] m2
-    set x [dget xm5 cx]
+    set x [dget xm5b cx]; set y $yp(1)
     pin P2   [expr {$x+0.3}] [expr {$y-$a}] [expr {$x+0.8}] [expr {$y+$a}] m2
     pin S    -0.5 2.9 0.5 3.1 m2
     select top cell
@@ -364,8 +387,9 @@ proc preamp {} {
 # Row 1, one deep n-well: the S pocket, two rows of seven units
 #   dummy A B C1 B A dummy  /  dummy B A C2 A B dummy
 # (A = xms1*, B = xms2*, C = xmc*), then xmpf xmpo and the PF pocket (xmff).
-# Strips run to met3 tracks above (upper row) and below (lower row), joined
-# at the left end; gates to G1 G2 tracks between the rows.
+# Strips run to met3 tracks above (upper row) and below (lower row): S D1
+# D2 F upward, S D2 D1 F downward, joined at both ends; gates to G1 G2
+# tracks between the rows.
 # Row 2, substrate: xmfb1-3 xmnd xmfb4-5 | xmfs | xcbf.
 proc shunt {} {
     global sh
@@ -378,8 +402,11 @@ proc shunt {} {
         {sd1 d xms1a A xms2a B xmc1 C xms2b B xms1b A sd2 d}
         {sd3 d xms2c B xms1c A xmc2 C xms1d A xms2d B sd4 d}
     }
-    # track heights: upper row's strips above, lower row's below
-    set trk(S) 2.2; set trk(D1) 3.0; set trk(D2) 3.8; set trk(F) 4.6
+    # track heights: upper row's strips above, lower row's below; D1 and D2
+    # change places between the halves, so each lies next to S in one half
+    # and next to F in the other
+    set trk(S)   2.2; set trk(D1)   3.0; set trk(D2)   3.8; set trk(F)   4.6
+    set btrk(S) -2.2; set btrk(D2) -3.0; set btrk(D1) -3.8; set btrk(F) -4.6
     set gtrk(G1) 0.9; set gtrk(G2) -0.9
     set drain(A) D1; set drain(B) D2; set drain(C) F
     set gate(A) G1; set gate(B) G2
@@ -402,22 +429,28 @@ proc shunt {} {
                 v2 $gx $gtrk($g)
             }
             foreach kk {0 1} net $nets {
-                set x [sx $n $kk]; set yt [expr {$r * $trk($net)}]
+                set x [sx $n $kk]; set yt [expr {$r > 0 ? $trk($net) : $btrk($net)}]
                 svia $n $kk $cy; vw m2 $x $cy $yt; v2 $x $yt
+                lappend rx($r,$net) $x
             }
             incr k
         }
     }
     set arr [bbox sd1 sd2 sd3 sd4]
     lassign $arr ax1 ay1 ax2 ay2
-    # sense diode, mirror input and the follower
+    # sense diode, mirror input and the follower, right of the three track
+    # joins at the array's right end (pitch jp)
     set gap 1.0
+    set jp 0.8
     lassign $sh(pf) pw pl
-    dev xmpf pfet_01v8 $pw $pl 1 [list l [expr {$ax2 + $gap}]] 0
+    dev xmpf pfet_01v8 $pw $pl 1 [list l [expr {$ax2 + 0.6 + 3 * $jp}]] 0
     dev xmpo pfet_01v8 $pw $pl 1 [expr {[dget xmpf cx] + 2*([ringx xmpf r] - [dget xmpf cx])}] 0
     lassign $sh(fol) fw fl
     dev xmff nfet_01v8 $fw $fl 1 [list l [expr {[lindex [bbox xmpo] 2] + $gap}]] 0
-    set dn [bgrow [bunion $arr [bbox xmpf xmpo xmff]] 1.03]
+    # the deep n-well reaches past the left joins too, so that both ends'
+    # joins lie over n-well
+    set jl [list [expr {$ax1 - 0.8 - 2 * $jp}] $ay1 $ax1 $ay2]
+    set dn [bgrow [bunion $arr $jl [bbox xmpf xmpo xmff]] 1.03]
     pocket $dn [list $arr [bbox xmff]]
     lassign $dn dx1 dy1 dx2 dy2
     # row 2 in the substrate, right-aligned under row 1
@@ -436,20 +469,29 @@ proc shunt {} {
         dev $n nfet_01v8 $mw $ml 1 $x $cy2
         set x [expr {[dget $n cx] - 2 * ([ringx $n r] - [dget $n cx])}]
     }
-    # track ends: joins at the left, F runs right to the follower and xcbf
-    set j 0
-    foreach net {S D1 D2 F} {
-        set xj [expr {$ax1 - 0.6 - 0.8 * $j}]
-        set xe [expr {$net eq "F" ? [dget xcbf cx] : $ax2 - 0.3}]
-        hw m3 [expr {$xj - 0.2}] $xe $trk($net)
-        hw m3 [expr {$xj - 0.2}] [expr {$ax2 - 0.3}] [expr {-$trk($net)}]
-        v2 $xj $trk($net); v2 $xj [expr {-$trk($net)}]
-        vw m2 $xj [expr {-$trk($net)}] $trk($net)
-        set xl($net) [expr {$xj - 0.2}]
-        incr j
+    # track joins, upper to lower: S D1 F at the left end, S D2 F at the
+    # right, each end the other turned half a turn about the array's centre.
+    # D1 runs from its join to its last strip and D2 likewise from the right;
+    # S and F run end to end, F on to the follower and xcbf. G1 G2 cross
+    # the joins at both ends.
+    foreach {net e j} {S l 0 D1 l 1 F l 2 S r 0 D2 r 1 F r 2} {
+        set xj [expr {$e eq "l" ? $ax1 - 0.6 - $j * $jp : $ax2 + 0.6 + $j * $jp}]
+        v2 $xj $trk($net); v2 $xj $btrk($net)
+        vw m2 $xj $btrk($net) $trk($net)
+        set xt($e,$net) $xj
     }
-    set xg [expr {$xl(F) - 0.6}]
-    foreach g {G1 G2} { hw m3 [expr {$xg - 1.0}] [expr {$ax2 - 0.3}] $gtrk($g) }
+    foreach net {S D1 D2 F} {
+        foreach r {1 -1} y [list $trk($net) $btrk($net)] {
+            set rs [lsort -real $rx($r,$net)]
+            set x1 [expr {[info exists xt(l,$net)] ? $xt(l,$net) : [lindex $rs 0]} - 0.2]
+            set x2 [expr {[info exists xt(r,$net)] ? $xt(r,$net) : [lindex $rs end]} + 0.2]
+            if {$net eq "F" && $r > 0} { set x2 [dget xcbf cx] }
+            hw m3 $x1 $x2 $y
+            if {$r > 0} { set xl($net) $x1 }
+        }
+    }
+    set xg [expr {$xt(l,F) - 0.8}]
+    foreach g {G1 G2} { hw m3 [expr {$xg - 1.0}] [expr {$xt(r,F) + 0.2}] $gtrk($g) }
     # F: sense diode drain, follower gate, xcbf gate
     set x [sx xmpf 0]; v2 $x $trk(F); vw m2 $x $trk(F) 1.5; svia xmpf 0 1.5
     set x [dget xmff cx]; v2 $x $trk(F); vw m2 $x $trk(F) [gy xmff t]; gvia xmff t

@@ -256,6 +256,15 @@ the same figures to the last digit (the delay bench at every corner and the
 model bench at ff, then the whole CI run on 06cadbf, 26.3 minutes, its
 values.csv equal to run B's).
 
+### 1.25 Supply bench: a guard that read a stale measurement
+The supply bench voided a run whose out never rose on the slow ramp through
+the trip by a `meas` of out's rising edge. A failed `meas` in ngspice keeps
+the vector of the same name from the earlier analysis, so for the second
+sign the guard read the first sign's edge and could not fire. The deck now
+writes v(out) and v(vdd) of each sign's ramp, and supply_post.py voids the
+run unless out crosses vdd/2 upward between 1 and 12 us for both signs;
+its tests include a run whose second sign never rises.
+
 ## 2. Limits missed and their attempts
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -341,8 +350,14 @@ schematic, core bench worst and delay bench worst (limit 10 ns):
 | 16 | 2 with the same sinks | 24.4 % | 9.3 ns |
 
 A step of the core bench at ss (D1, level 64) shows the mechanism: D rises to
-about 1.5 times its final value within 2 ns and then sinks to it with the
-follower's time constant, with no ringing. The bypass and C_P divide D's
+about 1.5 times its final value within 2 ns and then settles with a decaying
+ring. The extrema of v - v_final, as a fraction of the step, are +49.0 % at
+2.1 ns, -5.1 % at 6.4 ns, +0.5 % at 11.2 ns and -1.1 % at 15.6 ns after
+the edge (schematic, ss -40 C, local run on 39afeb1); on the extracted core
+they are +46.7 %, -5.7 %, +0.8 % and -1.1 %. Successive extrema fall by
+about 0.1 to 0.14 a half period of about 9 ns, so the loop is a pole pair
+with a damping ratio near 0.5 under a feedforward zero that lifts the first
+peak (2.5). The bypass and C_P divide D's
 step onto P at once (b / (b + C_P)), and the follower completes P's move
 later, so the overshoot is about C_P / b. The MOS bypass also puts its
 channel's junction (about 10 um2 and 72 um of edge in the layout) on P, so a
@@ -417,6 +432,105 @@ docslice, both on the extracted core: 49.1 % at ss) stay open in the
 pending list with these attempts. Keeping the starved load above 6 uA (15,
 16) did not speed up the slow case; the probes above give its cause under
 damping.
+
+Attempts 36 to 40 follow the analysis of 2.5: a lighter P against D, stage
+2 taken off the loads' gates, and stage 2's recovery from its rail. They are
+local ngspice runs of variant netlists (build/x, not committed), schematic
+cells with nominal devices, at the worst case of each bench: the core bench's
+D1 step at level 64 (ss -40 C unless said) and the delay bench's edges at
+ss 125 C 1.62 V with res and cap high. "out falls" is code +63, CM 0.9 V,
+o1 rising from its low rail, the slowest case of every version. On the same
+decks the built circuit gives 49.0 % and 7.54 ns (out falls) and 5.31 ns
+(out rises, code -63).
+
+| attempt | change from the built circuit | overshoot | delay, out falls / rises |
+|---|---|---|---|
+| 36 | no bypass; stage 2 fed from D1, D2 by an NMOS pair (8/0.5, 20 uA) on 30 kOhm res_high_po loads, folded into the cascodes and mirror, PMOS sources 20/1 (21 uA) | 61.9 % | 12.55 / 7.33 ns |
+| 36b | 36 with PMOS sources 32/1 (33 uA) | | 10.54 / 6.20 ns |
+| 37 | no bypass; loads and stage-2 copies 4/0.5 (copies 2 x 4/0.5); followers 4/0.5 or 8/0.5 on sinks 16/1, 24/1 or 40/2 | 75.4 / 56.3 / 61.2 % (51 to 66 % at ff 125 C) | not run |
+| 38 | no bypass; loads 2/0.5; stage 2 on its own followers from D (4/0.5 on 16/1 sinks, own wells), a PMOS source-coupled pair 24/0.5 with an 80/2 tail (43 uA) into the cascoded NMOS mirror, the PMOS cascodes and their bias removed | 34.5 % (28.7 % ff 125 C, 30.3 % tt) | 13.08 / 4.18 ns |
+| 39 | 38 with 25 fF from each D to vss | 11.3 % (6.0 % ff 125 C) | 13.59 / 4.90 ns |
+| 40 | 39 with 50 fF from each D to its stage-2 follower's output, an NMOS clamp (1/0.5, gate on nc) that holds o1 above nc - Vt, and the output inverter's limiters biased from nb and pdn (2.3 uA at tt) | 16.8 % first peak; later extrema of +17 % and -25 % as out switches | 6.55 / 3.83 ns |
+
+Attempt 37 found how the loop answers each node (followers 8/0.5, sinks
+24/1; extrema +56.2 % at 0.72 ns, -18.0 % at 1.62 ns, +7.1 % at 2.52 ns,
+so zeta is about 0.34 and the period 1.8 ns). Adding 20 fF to P1 raised the
+first peak to 68.8 %, 20 fF from D1 to P1 lowered it to 50.8 %, and 20 fF
+from D1 to vss lowered it to 29.2 %. Without the bypass and with stage 2 off
+P, C_D (about 26 fF) is the smaller capacitance, and the loop's crossover
+gm3 / C_D lies near 5.5e9 rad/s, above the follower's pole. A little
+capacitance on D damps the loop (39) where the built circuit's 270 fF MOS
+capacitors (attempt 24) had also slowed D's recovery from the underdrive.
+
+Stage 2 sets the delay once the loads are damped. A probe of attempt 39's
+slowest case shows the stage-2 followers slewing at 10 uA into their 70 fF
+(Q1 - Q2 crosses zero 1.2 ns after D1 - D2) and then o1 climbing from
+0.01 V at about 0.07 V/ns with xmc8 and M8 in triode: about 4.5 uA into an
+effective 64 fF, o1's own 28 fF plus the channel charge of the two triode
+devices. Attempt 40 removes both terms with a feedforward capacitor that is
+outside the loads' loop and a clamp that keeps the NMOS cascode near
+saturation, and it reaches 6.55 ns. Its capacitors are ideal elements, so
+it is not a circuit yet, and its core bench shows the other cost: the bench's
+0.4 uA step moves the input-referred trip by about 2 mV, out switches during
+the step, and o1's swing kicks D through the stage-2 pair's gate-drain
+capacitance and the new feedforward capacitor. The step to take next is
+attempt 40 with kit capacitors (MOS or MIM), the clamp and the kickback
+sized by analysis, its stage-2 gain (DR6) and saturation margins checked,
+and the preamp redrawn; it was not taken within this revision, so the built
+circuit stays as it was and the core rows stay open with these attempts.
+
+### 2.5 The loads' loop and the delay budget, by hand
+The load M3 is a diode through the follower: D (capacitance C_D to ground)
+carries the pair's current against gm3 times P, and P (C_P) follows D
+through the follower's gm_f. With the D-to-P bypass b,
+
+    Z(s) = v_D / i = (gm_f + s (b + C_P)) /
+           (s^2 (C_D (b + C_P) + b C_P) + s (C_D gm_f + gm3 b) + gm3 gm_f)
+
+and without it the loop has the crossover w_D = gm3 / C_D and the second
+pole p_P = gm_f / C_P, a damping of 0.5 sqrt(p_P / w_D) and a zero at p_P.
+With the zero, the current step's overshoot is 30 % at p_P / w_D = 1, 14.5 %
+at 1.5, 6.7 % at 2 and 0.6 % at 3 (the normalized Z stepped numerically), so
+10 % needs p_P near 1.8 w_D rather than the 1.4 w_D of a plain pole pair.
+
+Each capacitance below is read from the operating point of the whole
+comparator at its trip (code +0, CM 1.0 V, nominal devices; BSIM4's cgg of
+the gates and the junctions' capbd), plus the wiring of the extracted
+preamp (13.5 fF on P1, 15.6 fF on D1). C_P is M3's gate, stage 2's two
+copies (M4a, M4b), the follower sink's drain, the follower's body junction
+and wiring; C_D is M3's drain, the pair's two drains, the four shunt drains,
+a third of the follower's gate (the rest is carried by its source) and
+wiring.
+
+| corner | gm3 | gm_f | C_P (M3 + M4 + sink + other) | C_D | w_D | p_P | p_P / w_D | zeta, no bypass | overshoot, no bypass / with b |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 167 uS | 157 uS | 92 fF (21 + 42 + 15 + 15) | 31 fF | 5.4e9 | 1.7e9 | 0.31 | 0.28 | 104 / 34 % |
+| ss -40 C 1.62 V | 196 uS | 176 uS | 100 fF (22 + 44 + 19 + 15) | 33 fF | 6.0e9 | 1.8e9 | 0.29 | 0.27 | 110 / 34 % |
+| ss 125 C 1.62 V | 137 uS | 130 uS | 92 fF (20 + 39 + 18 + 16) | 33 fF | 4.2e9 | 1.4e9 | 0.34 | 0.29 | 97 / 34 % |
+| ff 125 C 1.98 V | 138 uS | 134 uS | 85 fF (20 + 39 + 11 + 15) | 29 fF | 4.7e9 | 1.6e9 | 0.33 | 0.29 | 99 / 34 % |
+
+The core bench gives 143 % without the bypass (T4 of the design review, ss)
+and 42 to 49 % with it, so the hand model is low by about a third (it leaves
+out M3's gate-drain and the follower's gate-source capacitance between D and
+P), but it ranks the terms. Damping the loop without the bypass needs
+p_P / w_D to grow about six times: C_P has to lose stage 2's copies (42 fF)
+and most of the sink's drain, and w_D has to fall by capacitance on D or a
+smaller gm3. With the bypass, the closed loop is a pole pair with zeta near
+0.7 under a zero at gm_f / (b + C_P), about 5e8 rad/s, well below the pair's
+1e9 rad/s: the first peak comes from that zero and is about C_P / b.
+
+The delay budget of the built circuit, from a probe of the slowest case at
+ss 125 C 1.62 V (schematic, code +63, CM 0.9 V, out falling): D1 - D2
+crosses zero 0.95 ns after the input, P1 - P2 1.75 ns after it, o1 reaches
+the inverter's threshold (0.76 V) at 5.70 ns and out crosses vdd/2 at
+7.54 ns. Stage 2 takes 3.95 ns and the starved inverter 1.84 ns. Stage 2's
+current per mV is the copies' gm times P1 - P2: 278 uS (M4a and M4b at
+ss 125 C) times 7 mV once the loads settle, about 2 uA into o1 and the
+triode channel charge of xmc8 and M8, which takes 6 to 10 ns; the underdamped
+loads lift P1 - P2 to about 25 mV for 3 ns and so carry stage 2 through in
+4 ns. A damped preamp therefore needs stage 2 to gain about three times in
+current per mV or to lose most of its swing and triode charge, and the
+inverter's limiters (0.87 uA at ss 125 C) are the third term.
 
 ## 3. Corner crossings
 
