@@ -29,9 +29,13 @@
 * ---------------------------------------------------------------- starved inverter
 * rail limiters: gates on the far rail, long and narrow, the pfet at half
 * the nfet's length for its lower mobility; they cap the inverter's own
-* crowbar at 1.3 uA (tt) and 3.3 uA (ff 125 C 1.98 V)
-xmps  a1  vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmns  b1  vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* crowbar at 1.9 uA (tt) and 5.0 uA (ff 125 C 1.98 V). At L 2 and 4 (0.9 uA
+* at ss 125 C) ob took 2 ns to reach the buf_2's threshold on the slowest
+* delay case; at 1 and 2 it is 0.3 to 0.5 ns faster. Their gates stay on
+* the rails: a limiter gated from nb kicked every sink of the comparator
+* when ob switched (design notes 2.4)
+xmps  a1  vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmns  b1  vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * switches: L 0.25 and 0.5 for output resistance, so the buf_2 sees a fast
 * edge (at L 0.15 it added 7 uA, not 3); 1 against 0.42 for a threshold
 * near 0.8 V (tt); 0.46 um2 of gate on o1, less than the plain inverter.

@@ -23,11 +23,11 @@
 .subckt stage2 vdd vss P1 P2 nb o1
 
 * ---------------------------------------------------------------- PMOS copies
-* 2 x the load M3/M5 (8/0.5): 32 uA a side; split in two for the layout
-xm4a  a4  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4b  a4  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm6a  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm6b  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 x the load M3/M5 (5.6/0.35): 32 uA a side; split in two for the layout
+xm4a  a4  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xm4b  a4  P1  vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xm6a  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xm6b  a6  P2  vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * ---------------------------------------------------------------- PMOS cascodes
 * 16/0.25, n-well on the source: no body effect, so M4/M6 keep >= 0.27 V of Vsd
@@ -59,6 +59,16 @@ xmnb  nc  nc  vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=4 ad=0.16 as=0.16 pd=2.2 
 xmpd  pdn pdn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpe  pdn nb   vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmnp  nc  pdn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- o1 clamps
+* xmcl sources current into o1 once it falls to about nc - Vt, where xmc8
+* would leave saturation, and xmch sinks it once o1 rises to about
+* pc + |Vt|, where xmc6 would: o1 then recovers from shallow rails with the
+* cascodes and mirrors saturated (their triode channel charge cost 5 ns at
+* ss 125 C, design notes 2.4). At the trip each sits 0.3 V or more below
+* its threshold. xmch has its own n-well on o1, so its threshold is xmc6's
+xmcl  vdd nc  o1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmch  vss pc  o1  o1  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- wire estimates
 cw1   o1  vss 3f

@@ -14,13 +14,14 @@
 # ---------------------------------------------------------------- sizes (um)
 # preamp
 set pr(pair)   {8 1}       ;# xm1a,b xm2a,b lvt, and their dummies
-set pr(load)   {8 0.5 2}   ;# xm3 xm5: w l, each in 2 halves (A B B A)
-set pr(fol)    {4 0.5}     ;# xmf1 xmf2
-set pr(sink)   {30 4 2}    ;# xms1 xms2: w l nf
-set pr(cb)     {8 4 1}     ;# xcb1 xcb2
+set pr(load)   {5.6 0.35 2} ;# xm3 xm5: w l, each in 2 halves (A B B A)
+set pr(fol)    {8 0.5}     ;# xmf1 xmf2
+set pr(sink)   {16 1 2}    ;# xms1 xms2: w l nf
+set pr(cb)     {4 4 1}     ;# xcb1 xcb2
 set pr(tail)   {134 8 8}   ;# xmt
 # row 1's bus heights hold for a pair w of 8, a load half and a follower
-# w >= 4 and a sink finger w >= 12 (xms1 w / nf)
+# w >= 2.6 and a sink finger w >= 2 (xms1 w / nf); a sink finger under 12
+# sits lower, so that its strips reach 0.4 below the vss bus
 # shunt
 set sh(unit)   {1 4}       ;# xms1a..d xms2a..d xmc1 xmc2, and dummies
 set sh(pf)     {4 2}       ;# xmpf xmpo
@@ -255,7 +256,7 @@ proc preamp {} {
     set lw [expr {$lw / double($lh)}]
     lassign $pr(fol) fw fl
     set lp [expr {$ll + 0.29 + 1.14}]
-    set yu [expr {[lindex $pairb 3] + $gap + $lw/2.0 + 1.1}]
+    set yu [expr {[lindex $pairb 3] + $gap + max($lw, $fw)/2.0 + 1.1}]
     set loads {xm3a xm5a xm5b xm3b}
     foreach n $loads k {0 1 2 3} {
         dev $n pfet_01v8 $lw $ll 1 [expr {($k - 1.5) * $lp}] $yu
@@ -270,14 +271,14 @@ proc preamp {} {
     hw m2 [expr {$dx1 - 0.2}] [expr {$dx2 + 0.2}] $yv
     foreach x [list [expr {$dx1 + 1}] [expr {$dx2 - 1}]] { rvia $x $yv }
     # vdd: load sources and the rings between A and B, met3 to the ring's bus
-    set y [expr {$yu + 1.5}]
+    set y [expr {$yu + 1.0}]
     tie xm3a 1 $y; tie xm5a 0 $y; tie xm5b 1 $y; tie xm3b 0 $y
     foreach x [list [ringx xm3a r] [ringx xm3b l]] {
         v1 $x $y; v2 $x $y; vw m3 $x $y $yv 0.4; v2 $x $yv
     }
     # load buses: D1 below the centre line, D2 above it; P1 on the top
     # gates of A, P2 on the bottom gates of B (one bar, via at the centre)
-    set ydl(-1) [expr {$yu - 0.5}];  set ydl(1) [expr {$yu + 0.5}]
+    set ydl(-1) [expr {$yu - 0.5}];  set ydl(1) [expr {$yu + 0.2}]
     set xdl(-1) [sx xm3b 1];         set xdl(1) [sx xm5a 1]
     set xdr(-1) [sx xm1a 1];         set xdr(1) [sx xm2b 0]
     set yp(-1)  [gy xm3a t];         set yp(1)  [gy xm5a b]
@@ -297,7 +298,8 @@ proc preamp {} {
         set kin [expr {$s < 0 ? 1 : 0}]; set kout [expr {1 - $kin}]
         set edge [expr {$s < 0 ? $dx1 - 0.4 - $sgap : $dx2 + 0.4 + $sgap}]
         lassign $pr(sink) kw kl knf
-        dev $sk nfet_01v8 [expr {$kw / double($knf)}] $kl $knf [list $e $edge] 0
+        set kfw [expr {$kw / double($knf)}]
+        dev $sk nfet_01v8 $kfw $kl $knf [list $e $edge] [expr {min(0, $kfw/2.0 - 6.0)}]
         set edge [expr {$s < 0 ? [lindex [bbox $sk] 0] - 0.6 : [lindex [bbox $sk] 2] + 0.6}]
         lassign $pr(cb) cw cl cnf
         dev $cb nfet_01v8 [expr {$cw / double($cnf)}] $cl $cnf [list $e $edge] 0
@@ -313,7 +315,7 @@ proc preamp {} {
         hw m2 $xdl($s) $xf $yl
         gvia $fo $fg; gbar $fo $fn; vw m2 $xf [gy $fo $fg] $yl
         # follower drain on vdd (met3), source and pocket on P
-        set y [expr {$yu - $s * 1.7}]
+        set y [expr {$yu - $s * 1.1}]
         set x [sx $fo $kout]; v1 $x $y; v2 $x $y; vw m3 $x $y $yv 0.4; v2 $x $yv
         tie $fo $kin [expr {$yu - $s * 1.0}]; svia $fo $kin $y
         # P: load gates, follower source, met3 down to the sink's drains
@@ -323,12 +325,11 @@ proc preamp {} {
         v2 $xs $yp($s); vw m3 $xs $yp($s) -4.35 0.4; v2 $xs -4.35
         hw m2 [sx $sk 1] [sx $sk [expr {$knf - 1}]] -4.35 0.32
         for {set k 1} {$k <= $knf} {incr k 2} { svia $sk $k -4.35 }
-        # vss at -5.6: sink sources, sink and capacitor rings
+        # vss at -5.6: sink sources, capacitor plates, sink and capacitor rings
         set yss -5.6
         set ycs [expr {-min(3.6, $cw / 2.0 / $cnf - 0.2)}]
-        # bypass: source and drain on P, the bus at -4.35 runs on to them
-        for {set k 0} {$k <= $cnf} {incr k} { svia $cb $k $ycs; vw m2 [sx $cb $k] $ycs -4.35 }
-        hw m2 [sx $sk [expr {$s < 0 ? 1 : $knf - 1}]] [sx $cb [expr {$s < 0 ? 0 : $cnf}]] -4.35 0.32
+        # damping: source and drain on vss
+        for {set k 0} {$k <= $cnf} {incr k} { svia $cb $k $ycs; vw m2 [sx $cb $k] $ycs $yss }
         set xo [ringx $cb $ro]
         hw m2 $xo [ringx $sk $ri] $yss
         for {set k 0} {$k <= $knf} {incr k 2} { svia $sk $k $yss }

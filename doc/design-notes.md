@@ -467,17 +467,45 @@ slowest case shows the stage-2 followers slewing at 10 uA into their 70 fF
 (Q1 - Q2 crosses zero 1.2 ns after D1 - D2) and then o1 climbing from
 0.01 V at about 0.07 V/ns with xmc8 and M8 in triode: about 4.5 uA into an
 effective 64 fF, o1's own 28 fF plus the channel charge of the two triode
-devices. Attempt 40 removes both terms with a feedforward capacitor that is
-outside the loads' loop and a clamp that keeps the NMOS cascode near
-saturation, and it reaches 6.55 ns. Its capacitors are ideal elements, so
-it is not a circuit yet, and its core bench shows the other cost: the bench's
-0.4 uA step moves the input-referred trip by about 2 mV, out switches during
-the step, and o1's swing kicks D through the stage-2 pair's gate-drain
-capacitance and the new feedforward capacitor. The step to take next is
-attempt 40 with kit capacitors (MOS or MIM), the clamp and the kickback
-sized by analysis, its stage-2 gain (DR6) and saturation margins checked,
-and the preamp redrawn; it was not taken within this revision, so the built
-circuit stays as it was and the core rows stay open with these attempts.
+devices. Attempt 40 removes both terms with a feedforward capacitor outside
+the loads' loop and a clamp that keeps the NMOS cascode near saturation,
+and reaches 6.55 ns, but its core bench shows the cost of the feedforward
+capacitor: the bench's 0.4 uA step moves the input-referred trip by about
+2 mV, out switches during the step, and o1's swing kicks D through the
+stage-2 pair and the new capacitor. Taken one at a time on attempt 39, the
+clamp alone brought the slowest case from 13.59 to 8.13 ns, the
+feedforward capacitor alone to 13.03 ns and the biased inverter alone to
+12.39 ns: the clamp is the lever, and it needs no change to the loads'
+loop.
+
+Attempts 41 to 46 therefore keep the built stage 2 on P and add the clamp
+(an NMOS from vdd to o1, 1/0.5, gate on the cascode bias nc), with damping
+capacitors from D to vss in place of the bypass. Same decks and cases as
+above; the overshoot is that of the up and the down step.
+
+| attempt | change from the built circuit | overshoot, ss -40 C (tt, ff 125 C) | delay, out falls / rises, ss 125 C; ff 125 C |
+|---|---|---|---|
+| 41 | attempt 24 (8/4 from D to vss), the clamp, the inverter's limiters biased from nb and pdn | 13.9 / 5.4 % | 8.62 / 7.66 ns; 9.24 / 8.20 ns |
+| 42 | follower sinks 16/1, 4/4 from D to vss, the clamp, the biased limiters | 28.8 / 18.1 % (26.2 %, 21.8 %) | 5.97 / 5.23 ns; 6.13 / 5.70 ns |
+| 42b | 42 with the inverter as built | 17.3 / 17.8 % (12.1 %, 7.6 %) | 6.84 / 6.57 ns; 6.76 / 6.13 ns |
+| 43 | 42b with 6/4 capacitors and only the NMOS limiter biased from nb | 25.0 / 7.9 % (25.2 %, 20.9 %) | 7.48 / 7.95 ns; 7.56 / 7.78 ns |
+| 44 | 42b with 6/4 capacitors | 7.2 / 7.6 % (3.5 %, 1.2 %) | 8.45 / 7.99 ns; 8.62 / 7.62 ns |
+| 44b | 44 with 8/4, with sinks 30/4 and 6/4, with a 2/0.5 clamp | 2.8 %; 11.6 %; 7.6 % | 10.16 ns; 7.89 ns; 7.96 ns (ss 125 C, out falls) |
+| 45 | 44 with the inverter's rail limiters at half their length (0.42/1, 0.42/2) | 7.2 / 7.6 % (3.5 %, 1.2 %) | 8.11 / 7.40 ns; 8.38 / 7.34 ns |
+| 46 | 45 with loads and stage-2 copies 5.6/0.35 (the W/L of 8/0.5 on half the area) and 4/4 capacitors | 4.6 / 5.2 % (2.0 %, 0.5 %) | 7.38 / 6.43 ns; 7.48 / 6.29 ns |
+| 46b | 46 with 5/4, 3/4 capacitors; 46 with the loads 8/0.5, sinks 10/1 and 5/4 | 2.7 %; 10.3 %; 20.4 % | 8.17, 6.65, 6.82 ns (ss 125 C, out falls) |
+
+The second peak of 42 and 43 came when out switched: a limiter gated from
+nb is 15/4, and in triode its gate couples ob's swing into nb, which is the
+gate of every sink of the comparator. The limiters keep their gates on the
+rails. Less follower current (46b, sinks 10/1) moves the follower's pole
+down, and more sink drain (44b, 30/4) adds to C_P; both raise the
+overshoot. Attempt 46 is the circuit built in this revision: the damping
+capacitors' 0.13 pF settle the loop, the lighter P (half the gate area of
+the loads and copies, half the sink's drain) keeps that capacitance small
+enough for D's recovery, and the clamp takes the triode recovery out of
+stage 2. Its figures on the signoff benches, and with the preamp drawn and
+extracted, are in 2.6.
 
 ### 2.5 The loads' loop and the delay budget, by hand
 The load M3 is a diode through the follower: D (capacitance C_D to ground)
