@@ -4,8 +4,8 @@ delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 * transients then step inp alone through its 1 kOhm source with a 1 ns edge,
 * each from the operating point at its start (the state that a long hold
 * leaves):
-*   rise: trip-100 mV until 1 ns, trip+10 mV from 2 ns to 101 ns (out rises)
-*   fall: trip+100 mV until 1 ns, trip-10 mV from 2 ns to 101 ns (out falls)
+*   rise: trip-100 mV until 1 ns, trip+10 mV from 2 ns to 61 ns (out rises)
+*   fall: trip+100 mV until 1 ns, trip-10 mV from 2 ns to 61 ns (out falls)
 * The time step is held at 0.05 ns or less through the whole window: with a
 * 5 ns step over a 4 us run, out's edge fell between two points 4.5 ns apart
 * and the line between them put the crossing up to 2 ns early (design notes).
@@ -75,12 +75,12 @@ foreach lvl 64 127 0
       set v2 = "$&t"
       let t = $trip - 0.01
       set v3 = "$&t"
-      alter @vinp[pwl] = [ 0 $v0 1n $v0 2n $v1 101n $v1 ]
-      tran 0.01n 101n 0 0.05n
+      alter @vinp[pwl] = [ 0 $v0 1n $v0 2n $v1 61n $v1 ]
+      tran 0.01n 61n 0 0.05n
       wrdata delay_{$lvl}_{$vc}_rise.txt v(inp) v(out)
       destroy all
-      alter @vinp[pwl] = [ 0 $v2 1n $v2 2n $v3 101n $v3 ]
-      tran 0.01n 101n 0 0.05n
+      alter @vinp[pwl] = [ 0 $v2 1n $v2 2n $v3 61n $v3 ]
+      tran 0.01n 61n 0 0.05n
       wrdata delay_{$lvl}_{$vc}_fall.txt v(inp) v(out)
       echo case $lvl $vc $trip delay_{$lvl}_{$vc}_rise.txt delay_{$lvl}_{$vc}_fall.txt >> delay_cases.txt
       destroy all

@@ -11,14 +11,16 @@ sample deck, the run's own mismatch sample, CM 1.0 V:
   untrimmed offset at the code centre (mean of levels 63 and 64) at -40, 27
   and 125 C; the level found at 27 C by the logic's rule (a trial bit is
   kept while out is low); the trimmed offset at that level at -40, 27 and
-  125 C. Every servo point is checked with the servo open: out must lie
-  below vdd/2 at the offset - 0.1 mV and above it at + 0.1 mV.
+  125 C; at 27 C the offset at levels 48 and 79, which give the sample's
+  own step on each sign (SIDE_LEVELS, 15 steps from the code centre). Every
+  servo point is checked with the servo open: out must lie below vdd/2 at
+  the offset - 0.1 mV and above it at + 0.1 mV.
 nominal deck, mismatch switched off, CM 1.0 V:
   the offset at sixteen levels spread over the range (fit.SPARSE_LEVELS)
   at -40, 27 and 125 C, with the servo checked at levels 0, 63, 64 and
   127 at each temperature; at 27 C and level 64 the delay of out after a
   100 mV underdrive for each overdrive of OVERDRIVES_MV, both edges, each
-  edge a 101 ns transient from its own operating point with the step held
+  edge a 61 ns transient from its own operating point with the step held
   at 0.05 ns; the settling of G1 - G2 after full-scale code steps.
 DAC deck, mismatch switched off: the DAC and its bias alone, with S held
   where the whole circuit puts it, G1 - G2 at every level at 27 C. Every
@@ -30,8 +32,10 @@ DAC deck, mismatch switched off: the DAC and its bias alone, with S held
 model/fit.py turns the nominal tables into the corner's parameter table,
 which must lie within model/fit.py's tolerance of the committed
 model/params/CORNER.txt. The model (model/docslice_model.sv, in Icarus)
-then takes the sample's untrimmed offsets and its level, with the step
-from the table, and predicts the trimmed offset at the three temperatures.
+then takes the sample's untrimmed offsets, its level and its own step on
+each sign as a ratio to the nominal circuit's (step_scales), with the step's
+temperature dependence from the table, and predicts the trimmed offset at
+the three temperatures.
 Prints offset_error_mv = model - transistors for each temperature, then
 delay_ns for each overdrive of OVERDRIVES_MV (rise, then fall), and dbg
 lines. Exits non-zero when a simulation, a servo check, the fit or
@@ -62,6 +66,8 @@ OVERDRIVES_MV = (2, 5, 10, 20, 50)
 UNDERDRIVE_MV = 100
 CM = 1.0
 STEP_US = 1.0
+SIDE_LEVELS = (48, 79)
+SCALE_RANGE = (0.7, 1.3)
 
 
 # ---------------------------------------------------------------- decks
@@ -123,7 +129,11 @@ def sample_deck(header, netlist):
         for level in (63, 64):
             lines.append("alter vlvl dc = %d" % level)
             lines += servo_point("untrimmed %d %d" % (temp, level))
-    lines += ["option temp = 27", "alter vkserv dc = 0", "set lvl = 0"]
+    lines.append("option temp = 27")
+    for level in SIDE_LEVELS:
+        lines.append("alter vlvl dc = %d" % level)
+        lines += servo_point("side 27 %d" % level)
+    lines += ["alter vkserv dc = 0", "set lvl = 0"]
     lines += ["foreach bit 64 32 16 8 4 2 1",
               "  let t = $lvl + $bit", "  set trial = \"$&t\"",
               "  alter vlvl dc = $trial", "  op",
@@ -169,8 +179,8 @@ def nominal_deck(header, netlist):
                   "let t = $cmv + $trip - %g" % o, "set v3 = \"$&t\""]
         # each edge from its own operating point, the step held at 0.05 ns
         for edge, a, b in (("rise", "$v0", "$v1"), ("fall", "$v2", "$v3")):
-            lines += ["alter @vinp[pwl] = [ 0 %s 1n %s 2n %s 101n %s ]" % (a, a, b, b),
-                      "tran 0.01n 101n 0 0.05n",
+            lines += ["alter @vinp[pwl] = [ 0 %s 1n %s 2n %s 61n %s ]" % (a, a, b, b),
+                      "tran 0.01n 61n 0 0.05n",
                       "let vd = v(inp) - v(inn) - $trip",
                       "wrdata delay_%d_%s.txt vd v(out)" % (vod, edge),
                       "destroy all"]
@@ -298,7 +308,30 @@ def edge_delay(t, vd, out, half, rising):
     return delay_post.delay(t, vd, out, 0.0, half, rising)[0] * 1e9
 
 
-def run_model(folder, params, sample, level):
+def step_scales(points, transfer27, side=SIDE_LEVELS):
+    """The sample's step on each sign over the nominal circuit's, (neg, pos).
+
+    points: {(kind, temp, level): offset} of the sample deck, transfer27:
+    the nominal offset at each level at 27 C. The negative side runs from
+    level side[0] to 63, the positive from 64 to side[1]; a higher level
+    lowers the offset, so each difference below is positive.
+    """
+    low, high = side
+    sample_neg = points[("side", 27, low)] - points[("untrimmed", 27, 63)]
+    sample_pos = points[("untrimmed", 27, 64)] - points[("side", 27, high)]
+    nominal_neg = transfer27[low] - transfer27[63]
+    nominal_pos = transfer27[64] - transfer27[high]
+    if not (nominal_neg > 0 and nominal_pos > 0):
+        raise ValueError("nominal transfer does not fall with the level: %g, %g mV"
+                         % (nominal_neg, nominal_pos))
+    scales = (sample_neg / nominal_neg, sample_pos / nominal_pos)
+    for scale in scales:
+        if not SCALE_RANGE[0] <= scale <= SCALE_RANGE[1]:
+            raise ValueError("sample's step is %.3f of the nominal one" % scale)
+    return scales
+
+
+def run_model(folder, params, sample, level, scales=(1.0, 1.0)):
     """The model's trimmed offset (mV) at each temperature, from Icarus."""
     vvp = os.path.join(folder, "model_check.vvp")
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_check", "-o", vvp,
@@ -306,7 +339,8 @@ def run_model(folder, params, sample, level):
                     os.path.join(ROOT, "model", "docslice_model.sv"),
                     os.path.join(ROOT, "tb", "model_check.sv")], check=True)
     args = ["vvp", "-n", vvp, "+level=%d" % level,
-            "+cold=%.6f" % sample[-40], "+room=%.6f" % sample[27], "+hot=%.6f" % sample[125]]
+            "+cold=%.6f" % sample[-40], "+room=%.6f" % sample[27], "+hot=%.6f" % sample[125],
+            "+neg=%.6f" % scales[0], "+pos=%.6f" % scales[1]]
     proc = subprocess.run(args, capture_output=True, text=True, check=True)
     found = {}
     for line in proc.stdout.splitlines():
@@ -368,7 +402,10 @@ def main():
     for line in fit.describe(table, transfer):
         print("dbg " + line)
     # ---- model against transistors
-    model = run_model(folder, params, untrimmed, level)
+    scales = step_scales(points, transfer[27])
+    print("dbg sample's step over the nominal one: %.4f (codes -0 to -15), %.4f (+0 to +15)"
+          % scales)
+    model = run_model(folder, params, untrimmed, level, scales)
     print("dbg level %d untrimmed %s trimmed %s model %s" % (
         level, " ".join("%.4f" % untrimmed[t] for t in TEMPS),
         " ".join("%.4f" % trimmed[t] for t in TEMPS), " ".join("%.4f" % model[t] for t in TEMPS)))

@@ -21,8 +21,9 @@
 *   b1          0.01      0.01          0.09      0.09
 *   out         1.62      1.62          1.62      1.62
 * Threshold (ob at vdd/2): o1 = 0.69 V at ss, 0.75 V at ff 1.62 V, 0.79 V at
-* tt, 0.92 V at ff 1.98 V. With the inputs 10 mV apart, o1 sits at 0.14-0.22 V
-* or 1.42-1.47 V, and ob and out within 0.2 mV of the rails.
+* tt, 0.92 V at ff 1.98 V. With the inputs 10 mV apart, o1 sits at 0.29-0.43 V
+* or 1.30-1.66 V (stage 2's clamps), ob within 3 mV and out within 0.01 mV of
+* the rails.
 * ============================================================================
 .subckt outbuf vdd vss o1 out
 

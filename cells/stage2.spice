@@ -17,8 +17,8 @@
 *   nc        1.16              1.17
 *   a7,a8     0.29              0.39
 *   o1        0.69              0.75
-* With the inputs 10 mV apart o1 sits at 0.14 V and 1.47 V (ss), 0.22 V and
-* 1.42 V (ff).
+* With the inputs 10 mV apart o1 sits at 0.29 V and 1.41 V (ss), 0.42 V and
+* 1.30 V (ff), held off the rails by the clamps xmcl and xmch.
 * ============================================================================
 .subckt stage2 vdd vss P1 P2 nb o1
 

@@ -6,8 +6,10 @@
 // the level index i = 0..127 of the code (i >= 64: sign 0, magnitude i - 64;
 // i < 64: sign 1, magnitude 63 - i). A higher level lowers the offset.
 //
-//   Vos(i, T)  = Vu(T) - s(T) * (i - 63.5) - s(T) / s(27) * e(i)
+//   Vos(i, T)  = Vu(T) - k(i) * (s(T) * (i - 63.5) + s(T) / s(27) * e(i))
 //   s(T)       = s27 * (1 + a1 * (T - 27) + a2 * (T - 27)^2)
+//   k(i)       = the sample's own step over the nominal one, on the sign of
+//                level i (k- below 64, k+ from 64), 1 for the nominal circuit
 //   Vu(T)      = untrimmed offset at the code centre (mean of i = 63 and 64),
 //                the parabola through the sample's values at -40, 27, 125 C
 //   e(i)       = the step's deviation from a straight line at 27 C
@@ -27,6 +29,8 @@ module docslice_model #(
   input  real        untrimmed_cold_mv,   // sample's Vu at -40 C
   input  real        untrimmed_room_mv,   // at 27 C
   input  real        untrimmed_hot_mv,    // at 125 C
+  input  real        step_scale_neg,      // sample's step over nominal, codes -0 to -63
+  input  real        step_scale_pos,      // the same, codes +0 to +63
   input  logic [6:0] code,                // code[6] sign, code[5:0] magnitude
   output logic       out
 );
@@ -107,8 +111,11 @@ module docslice_model #(
     return step_mv * (1.0 + step_tc1 * (t - T_ROOM) + step_tc2 * (t - T_ROOM) ** 2);
   endfunction
 
+  // the sample's own step on each sign scales the nominal transfer
   function automatic real trim_mv(input int level, input real t);
-    return step_at(t) * (level - 63.5) + step_at(t) / step_mv * deviation_mv[level];
+    real scale;
+    scale = (level < 64) ? step_scale_neg : step_scale_pos;
+    return scale * (step_at(t) * (level - 63.5) + step_at(t) / step_mv * deviation_mv[level]);
   endfunction
 
   function automatic real offset_mv(input int level, input real t,
@@ -146,7 +153,8 @@ module docslice_model #(
     code_seen = 7'bx;
   end
 
-  always @(vinp, vinn, temp_c, code, untrimmed_cold_mv, untrimmed_room_mv, untrimmed_hot_mv) begin
+  always @(vinp, vinn, temp_c, code, untrimmed_cold_mv, untrimmed_room_mv, untrimmed_hot_mv,
+           step_scale_neg, step_scale_pos) begin
     change += 1;
     vos_mv = offset_mv(level_of(code), temp_c,
                        untrimmed_cold_mv, untrimmed_room_mv, untrimmed_hot_mv);

@@ -13,6 +13,7 @@ module linearity;
   docslice_model #(.PARAMS(PARAMS)) dut (
     .vinp(0.0), .vinn(0.0), .temp_c(27.0),
     .untrimmed_cold_mv(0.0), .untrimmed_room_mv(0.0), .untrimmed_hot_mv(0.0),
+    .step_scale_neg(1.0), .step_scale_pos(1.0),
     .code(7'd64), .out
   );
 

@@ -57,6 +57,7 @@ module logic_tester #(
   docslice_model #(.PARAMS(PARAMS)) model (
     .vinp, .vinn, .temp_c,
     .untrimmed_cold_mv(cold_mv), .untrimmed_room_mv(room_mv), .untrimmed_hot_mv(hot_mv),
+    .step_scale_neg(1.0), .step_scale_pos(1.0),
     .code, .out(comp)
   );
 

@@ -69,6 +69,49 @@ class Points(unittest.TestCase):
                 bench.parse_points(SAMPLE_LOG.replace("3.100000e+00", value))
 
 
+class StepScales(unittest.TestCase):
+    # nominal transfer: 0.4 mV a level, 0.5 mV across the code centre
+    NOMINAL = {48: 6.5, 63: 0.5, 64: 0.0, 79: -6.0}
+
+    def points(self, neg_step, pos_step):
+        return {("untrimmed", 27, 63): 1.0, ("untrimmed", 27, 64): 0.5,
+                ("side", 27, 48): 1.0 + 15 * neg_step,
+                ("side", 27, 79): 0.5 - 15 * pos_step}
+
+    def test_known(self):
+        neg, pos = bench.step_scales(self.points(0.44, 0.38), self.NOMINAL)
+        self.assertAlmostEqual(neg, 0.44 / 0.4, places=9)
+        self.assertAlmostEqual(pos, 0.38 / 0.4, places=9)
+
+    def test_sides_in_both_orders(self):
+        a = bench.step_scales(self.points(0.36, 0.42), self.NOMINAL)
+        b = bench.step_scales(self.points(0.42, 0.36), self.NOMINAL)
+        self.assertAlmostEqual(a[0], b[1], places=9)
+        self.assertAlmostEqual(a[1], b[0], places=9)
+        self.assertLess(a[0], 1.0)
+        self.assertGreater(a[1], 1.0)
+
+    def test_missing_point_fails(self):
+        points = self.points(0.4, 0.4)
+        del points[("side", 27, 79)]
+        with self.assertRaises(KeyError):
+            bench.step_scales(points, self.NOMINAL)
+
+    def test_step_of_the_wrong_sign_fails(self):
+        with self.assertRaises(ValueError):
+            bench.step_scales(self.points(-0.4, 0.4), self.NOMINAL)
+
+    def test_far_off_step_fails(self):
+        with self.assertRaises(ValueError):
+            bench.step_scales(self.points(0.8, 0.4), self.NOMINAL)
+
+    def test_nominal_that_rises_fails(self):
+        nominal = dict(self.NOMINAL)
+        nominal[48] = -6.5
+        with self.assertRaises(ValueError):
+            bench.step_scales(self.points(0.4, 0.4), nominal)
+
+
 class Sparse(unittest.TestCase):
 
     def test_known(self):
