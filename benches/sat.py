@@ -44,6 +44,8 @@ DEVICES = {
             ("xmpb", PFET), ("xmpn", NFET), ("xmnb", NFET), ("xmpd", PFET),
             ("xmpe", NFET), ("xmnp", PFET)],
 }
+# o1's clamps carry no current at the trip, so no margin applies to them
+OFF_AT_TRIP = {"xs2": ("xmcl", "xmch")}
 NETLIST_CELL = "stage2"
 TEMPS = (-40, 27, 125)
 LEVELS = (64, 127, 0)

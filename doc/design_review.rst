@@ -5,7 +5,12 @@ docslice design review
 The plan was reviewed before any circuit existed (DR1 to DR7), a second
 review of the plan added R2.1 to R2.3, and a review of the first whole
 circuit on the schematic added R3.1 to R3.9; R4.1 was found while probing
-the delay of the damped versions of R3.4. Each row gives the failing
+the delay of the damped versions of R3.4, and a review of the drawn core
+and the completed specification added R5.1 to R5.6. R5.2 (the model's
+comparison on small codes: the model now takes each sample's own step, but
+the forced large codes and the comparisons at 0 and 85 C are not built),
+R5.4 (noise, voted decisions and hysteresis) and R5.5 (the trim against the
+supply) are not mended yet and are not in this table. Each row gives the failing
 case, its severity, the fix, the run that covers it and its state. The
 state is that of the ``.ci/run`` of this revision (``signoff run
 signoff/docslice.toml``, schematic figures unless the row says extracted);
@@ -34,12 +39,11 @@ rows still open are listed with their figures in ``signoff/pending``.
      - level-shifted diode loops whose follower pole lies below the loop's
        unity gain ring after the underdrive, and out toggles twice
      - high
-     - 10 uA followers and D-to-P MOS bypass capacitors (8/4), sense diode
-       bypass 4/2
+     - damping capacitors from D to vss (4/4) and a light P (R5.1); the
+       sense loop's capacitor from F to vss
      - core bench (closed-loop overshoot, see R3.4); delay bench counts
        transitions (own row dr2_single_transition)
-     - open: no extra transition, but the loads' closed-loop overshoot is
-       about 45 % (R3.4)
+     - met
    * - DR3
      - delay at ff 125 C with no margin: o1 of 30 to 45 fF slewed by
        k2 gm1 x 10 mV
@@ -136,11 +140,10 @@ rows still open are listed with their figures in ``signoff/pending``.
        (locked row core_loop_overshoot of the drawn core; own row on the
        schematic); the Bode bench is removed. The sense loop's capacitor
        went from F-to-PF to F-to-vss and F now settles without overshoot.
-       The loads overshoot by about 45 %: every damped version tried missed
-       the delay row at ff, or, with a faster stage 2, the saturation-margin
-       row, DR6 or the supply target (design notes, 2.4)
-     - core bench
-     - open (signoff/pending)
+       The loads' loop is damped as R5.1 describes
+     - core bench (own row core_overshoot; locked row core_loop_overshoot
+       of ``signoff/docslice_core.toml``, extracted)
+     - met
    * - R3.5
      - servo checks that cannot fire (a clamped index, a 100 mV window);
        the drift bench had none
@@ -189,4 +192,41 @@ rows still open are listed with their figures in ``signoff/pending``.
        step held at 0.05 ns; the post scripts refuse an edge whose points
        lie more than 0.1 ns apart; the model's tables refitted
      - delay bench, model bench, ``make test``
+     - held
+   * - R5.1
+     - the loads' loop rings: core bench at ss, level 64, extracted core,
+       +46.7 % at 2.5 ns, -5.7 % at 7.5 ns, a pole pair with a damping ratio
+       near 0.5 under a feedforward zero, and the delay leans on it (the
+       preamp's gain is about one, stage 2 slews o1 from its rail with a few
+       uA)
+     - high
+     - D-to-P bypass replaced by 4/4 MOS capacitors from D to vss; P made
+       light (loads and stage-2 copies 5.6/0.35, follower sinks 16/1,
+       followers 8/0.5); two clamps on o1 (xmcl, xmch) keep stage 2's
+       cascodes out of triode; output inverter's limiters at half length
+       (design notes, 2.4 to 2.6)
+     - core bench (own row core_overshoot, locked core_loop_overshoot of the
+       drawn core); delay bench (locked delay rows)
+     - met
+   * - R5.3
+     - the delay's worst corner, slow and hot at low supply, was never run:
+       ss 125 C 1.62 V, res and cap high, extracted core, 8.65 ns against the
+       7.71 ns called the worst
+     - medium
+     - the locked delay rows run every corner at -40 and 125 C; the corner
+       crossings add ss 125 C 1.62 V with resistors high and low
+     - delay bench (locked rows delay, delay_stretch); ``make crossings``
+       (design notes, section 3)
+     - met; stretch (5 ns) missed
+   * - R5.6
+     - the supply bench's guard read a stale measurement for the second
+       sign; the shunt cell's met3 coupled D1 to S with 9.6 fF and D2 with
+       1.6 fF; the loads M3/M5 sat side by side; the datasheet's opening
+       claim rested on ten samples with small codes
+     - low
+     - supply_post.py reads out of each sign's ramp; the shunt's tracks
+       reordered (5.26 fF each); the loads drawn A B B A in halves; the
+       datasheet's opening claim names the runs and samples behind it
+     - supply bench and ``make test``; ``signoff run
+       signoff/docslice_core.toml`` (extraction); datasheet
      - held

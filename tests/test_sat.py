@@ -55,9 +55,10 @@ class SatTests(unittest.TestCase):
 
     def test_every_biased_device_of_the_core_and_stage2_is_listed(self):
         # every transistor of these cells but the MOS capacitors (gate on a
-        # signal, the channel on a rail) is meant to be saturated at the trip
+        # signal, the channel on a rail) and o1's clamps (off at the trip) is
+        # meant to be saturated at the trip
         for inst, cell in (("xpre", "preamp"), ("xs2", "stage2")):
-            listed = {n for n, _ in sat.DEVICES[inst]}
+            listed = {n for n, _ in sat.DEVICES[inst]} | set(sat.OFF_AT_TRIP.get(inst, ()))
             with open(os.path.join(HERE, "..", "cells", cell + ".spice")) as f:
                 for line in f:
                     w = line.split()
@@ -66,6 +67,11 @@ class SatTests(unittest.TestCase):
                     if w[0].startswith("xc"):
                         continue
                     self.assertIn(w[0], listed, "%s.%s" % (inst, w[0]))
+
+    def test_clamps_are_not_also_listed(self):
+        for inst, names in sat.OFF_AT_TRIP.items():
+            listed = {n for n, _ in sat.DEVICES[inst]}
+            self.assertFalse(listed & set(names))
 
     def test_no_environment_fails(self):
         env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}

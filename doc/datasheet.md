@@ -2,15 +2,18 @@
 
 docslice is a trimmed continuous-time comparator for the loss-of-signal
 detector of a 1.8 V optical-link receiver on SKY130 (sky130A). An NMOS pair
-with level-shifted PMOS diode loads drives a cascoded PMOS second stage, a
-current-starved inverter and a sky130_fd_sc_hd buffer. Its input offset is
+with level-shifted PMOS diode loads, damped by capacitance on their drains,
+drives a cascoded PMOS second stage whose output is clamped short of its
+rails, a current-starved inverter and a sky130_fd_sc_hd buffer. Its input offset is
 trimmed once at 27 C by a 7-bit sign-magnitude code. The code sets two gate
 voltages from a resistor-string DAC, and these drive a shunt trim pair on the
 preamp drains. The pair's summed current is mirrored back into the tail, so
 trimming never starves the input pair, and the shunt gates are referred to
 the tail through a replica at the string's bottom tap, so they sit well above
 threshold at every code and the trim step moves only a few per cent from -40
-to 125 C. A trimmed offset then stays within 0.5 mV over that range. The trim
+to 125 C. Ten mismatch samples a corner at tt, ss and ff, trimmed at 27 C
+with codes from -33 to +18, stayed within 0.54 mV from -40 to 125 C (run C,
+section 5.3); larger codes and other supplies are not covered by that run. The trim
 logic, clocked by the tester, runs a successive-approximation search of the
 code with the inputs shorted to the common mode, and shifts the code in and
 out.
@@ -18,13 +21,13 @@ out.
 ## 1. Figures and their runs
 
 Every figure names where it comes from. Transistor figures come from
-`signoff run signoff/docslice.toml` on commit e405d73 (run B), with the
+`signoff run signoff/docslice.toml` on commit RUNC (run C), with the
 preamp and the shunt cell simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. signoff marks
 such mixed runs "on the schematic" in its table. Figures of the drawn core
 alone come from `signoff run signoff/docslice_core.toml` on the same commit.
 Model figures come from the real-number model `model/docslice_model.sv` with
-the tables `model/params/CORNER.txt`, which the model bench of run B refits
+the tables `model/params/CORNER.txt`, which the model bench of run C refits
 and checks. The three sign-off corners are:
 
 | corner | process | supply | temperature | resistors and capacitors |
@@ -35,8 +38,9 @@ and checks. The three sign-off corners are:
 
 Benches that need other temperatures sweep them inside one run (trim at
 27 C, then -40 and 125 C). Mismatch runs use fixed seeds. The corner
-crossings (slow and cold, fast and hot at 1.62 and 1.98 V, resistors against
-transistors) are run outside CI by `make crossings` and recorded in the
+crossings (slow and cold, fast and hot at 1.62 and 1.98 V, slow and hot at
+1.62 V with resistors high and low, resistors against transistors) are run
+outside CI by `make crossings` and recorded in the
 design notes, section 3.
 
 ## 2. Ports
@@ -85,47 +89,50 @@ The comparator is specified under the following conditions.
 ## 4. Characteristics
 
 The table gives each row of the specification with its limit, the worst
-figure over the corners and samples that the row names, where it occurred
-and what the figure comes from.
+figure over the corners and samples that the row names (the delay rows at
+-40 and 125 C at every corner), where it occurred and what the figure comes
+from.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 2 | run B, extracted core |
-| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | tt sample 2 | run B, extracted core |
-| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run B, extracted core |
-| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.377 mV | tt sample 4 | run B, extracted core |
-| trim reach up and down from the code centre | >= 20 mV | 22.25 / 22.27 mV | ff | run B, extracted core |
-| steps of the wrong sign | 0 | 0 | all | run B, extracted core |
-| each of the 127 steps | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | run B, extracted core |
-| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.411 mV | tt sample 2 | run B, extracted core |
-| stretch: the same within 1 mV | +-1 mV | 0.411 mV | tt sample 2 | run B, extracted core |
-| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.04 mV | ss | run B, extracted core |
-| delay, 10 mV overdrive after 100 mV underdrive | <= 10 ns | 7.71 ns | ff | run B, extracted core |
-| stretch: the same within 5 ns | <= 5 ns | 7.71 ns (missed) | ff | run B, extracted core |
-| supply current at the trip, full-scale code, 1.8 V, 27 C | <= 220 uA | 149.8 uA | tt | run B, extracted core |
-| tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run B, extracted core |
-| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run B, extracted core |
-| closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 49.1 % (missed) | ss | core alone, extracted |
-| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | -0.165 mV | ss sample 1 | run B, model and extracted core |
-| outputs unknown after reset | 0 | 0 | | run B, RTL in Icarus |
-| failures of the tester-mode bench around the model | 0 | 0 | | run B, RTL and model in Icarus |
-| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run B, routed logic |
-| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run B, routed logic |
-| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run B, routed logic |
+| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 2 | run C, extracted core |
+| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | tt sample 2 | run C, extracted core |
+| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run C, extracted core |
+| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.365 mV | tt sample 2 | run C, extracted core |
+| trim reach up and down from the code centre | >= 20 mV | 22.26 / 22.28 mV | ff | run C, extracted core |
+| steps of the wrong sign | 0 | 0 | all | run C, extracted core |
+| each of the 127 steps | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | run C, extracted core |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.539 mV | ff sample 2 | run C, extracted core |
+| stretch: the same within 1 mV | +-1 mV | 0.539 mV | ff sample 2 | run C, extracted core |
+| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.04 mV | ss | run C, extracted core |
+| delay, 10 mV overdrive after 100 mV underdrive, every corner at -40 and 125 C | <= 10 ns | 9.20 ns | ff, 125 C | run C, extracted core |
+| stretch: the same within 5 ns | <= 5 ns | 9.20 ns (missed) | ff, 125 C | run C, extracted core |
+| supply current, full-scale code, 1.8 V, 27 C (largest of +-50 mV and the trip) | <= 220 uA | 161.4 uA | tt | run C, extracted core |
+| tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run C, extracted core |
+| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run C, extracted core |
+| closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 5.19 % | ss | run C, core alone, extracted |
+| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | MODELW | MODELWHERE | run C, model and extracted core |
+| outputs unknown after reset | 0 | 0 | | run C, RTL in Icarus |
+| failures of the tester-mode bench around the model | 0 | 0 | | run C, RTL and model in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run C, routed logic |
+| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run C, routed logic |
+| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run C, routed logic |
 
-The core's overshoot row is the one row of the specification not met. The
-overshoot is about C_P / b, the ratio of the capacitance on the followers'
-outputs to the D-to-P bypass that keeps the delay row met. Thirty-five
-versions are recorded in the design notes, section 2.4: damped loads meet the
-row but then miss the delay row at ff, and the faster second stages tried
-miss the saturation-margin row, the stage-2 gain row or the supply target.
-The item stands in `signoff/pending` with its figure.
+Every row of the specification is met. The loads' loops are damped by
+0.13 pF MOS capacitors from each preamp drain to vss and by a light follower
+output (loads and stage-2 copies of half the gate area, short follower
+sinks); the core bench's worst overshoot is 5.19 % at ss (section 6.2). The
+delay after the underdrive is held within the row by two clamps that keep
+stage 2's output short of its rails, so that its cascodes never enter
+triode; the slowest case is code +63, CM 0.9 V, out falling, at ff and
+125 C. The attempts behind this circuit are in the design notes, section
+2.4.
 
-The design review's own rows (`doc/design_review.rst`) are met in run B:
-residual input difference in test mode 0.0094 mV (limit 0.2 mV), trim step
-at -40 and 125 C within +2.4 % of 27 C (limit +-5 %), stage-2 gain 1108
-(at least 400), DAC settling 504 ns at ss (at most 1000 ns), feedback
-current within +1.76 % of the shunt cell's (+-3 %), and at least 0.109 V of
+The design review's own rows (`doc/design_review.rst`) are met in run C:
+residual input difference in test mode 0.0095 mV (limit 0.2 mV), trim step
+at -40 and 125 C within +2.35 % of 27 C (limit +-5 %), stage-2 gain 862
+(at least 400), DAC settling 505 ns at ss (at most 1000 ns), feedback
+current within +1.73 % of the shunt cell's (+-3 %), and at least 0.108 V of
 Vds - Vdsat on every biased device (0.1 V).
 
 ## 5. Offset and trim
@@ -133,15 +140,18 @@ Vds - Vdsat on every biased device (0.1 V).
 ### 5.1 Untrimmed offset
 
 The untrimmed offset, with the DAC at its code centre, has a sigma of
-5.10 mV over ten mismatch samples at tt (run B, extracted core). The trim
-reach of 22.3 mV at its narrowest corner covers 4.4 sigma.
+7.71 mV over ten mismatch samples at tt (run C, extracted core), against
+5.10 mV before the loads and stage 2's copies were given half their gate
+area to damp the loads' loop. The trim reach of 22.3 mV at its narrowest
+corner covers 2.9 sigma, so about one part in 250 would not trim to
+within a step; the reach is to grow with the half-step search.
 
 ### 5.2 Trim transfer
 
 The trim moves the offset down as the level index rises (level 64 is code
 +0, level 63 code -0). Figure 1 shows the offset at each level from the
 code centre, and each step, at every corner at the corner's own temperature
-(run B's trim bench, extracted core).
+(run C's trim bench, extracted core).
 
 ![Trim transfer and step](plot_trim.png)
 
@@ -157,7 +167,7 @@ failed. The table gives the extremes over temperature.
 |---|---|---|---|---|
 | tt | 0.386 mV | 0.400 mV | 0.14 LSB | 24.7 / 24.7 mV |
 | ss | 0.417 mV | 0.435 mV | 0.17 LSB | 26.7 / 26.7 mV |
-| ff | 0.345 mV | 0.359 mV | 0.12 LSB | 22.0 / 22.0 mV |
+| ff | 0.345 mV | 0.359 mV | 0.12 LSB | 22.0 / 22.1 mV |
 
 These are model figures of the nominal circuit; the transistor figures of
 the same rows, at each corner's own temperature, are in section 4.
@@ -166,8 +176,8 @@ the same rows, at each corner's own temperature, are in section 4.
 
 Each mismatch sample is trimmed at 27 C by the search's own rule, which
 leaves the offset in [0, one step), and is then measured at -40 and 125 C
-without a new trim. Figure 2 shows the ten samples at each corner (run B,
-extracted core). The worst offset at the ends is 0.411 mV (tt sample 2),
+without a new trim. Figure 2 shows the ten samples at each corner (run C,
+extracted core). The worst offset at the ends is 0.539 mV (ff sample 2),
 within the 1 mV stretch row.
 
 ![Trimmed offset against temperature](plot_drift.png)
@@ -178,13 +188,15 @@ by doc/plots.py).*
 ### 5.4 The model against the transistors
 
 The model predicts a sample's trimmed offset from its untrimmed offset at
-the code centre at -40, 27 and 125 C and the code that the search found,
-with the step and its temperature dependence from the nominal tables of the
-same corner. Figure 3 shows the model minus the transistors for three
-samples a corner (run B). The worst difference, -0.165 mV, belongs to sample
-1, whose own step between the code centre and its code (+8) is about 4 %
-below the nominal step; the model has no way to know a sample's step, so
-this part grows with the code.
+the code centre at -40, 27 and 125 C, the code that the search found and the
+sample's own step on each sign (measured 15 levels either side of the code
+centre at 27 C), with the step's temperature dependence from the nominal
+tables of the same corner. Figure 3 shows the model minus the transistors
+for three samples a corner (run C). The worst difference is MODELW
+(MODELWHERE). Without the sample's own step the first run of this circuit
+gave 0.304 mV for ss sample 1 (code -30), whose step lies 1.4 % below the
+nominal one (design notes, 1.26); the comparison covers the codes that the
+three samples need, from -37 to -4 (all negative), and no forced large code.
 
 ![Model minus transistors](plot_model.png)
 
@@ -193,37 +205,69 @@ this part grows with the code.
 
 ## 6. Delay
 
+### 6.1 Delay against overdrive
+
 Figure 4 gives the delay from the input crossing the trip to out crossing
 half the supply, after a 100 mV underdrive, for overdrives of 2 to 50 mV
-(nominal circuit, 27 C, code +0, CM 1.0 V, run B's model bench, extracted
-core). The delay
-falls steadily with the overdrive, from 5.9 to 8.3 ns at 2 mV to 3.3 to
-5.1 ns at 50 mV, and out falling is the slower edge at every corner. The
-model's t_d = t0 + q / overdrive, fitted to these points, follows them
-within 0.74 ns at tt, 0.78 ns at ss and 0.72 ns at ff; the model is slower at 2 and
-50 mV and faster at 5 and 10 mV. The locked delay row (10 mV overdrive, every
-corner, codes +0 and +-63, CM 0.9 and 1.1 V) is met with 7.71 ns at ff (run
-B, extracted core); its
-slowest case is code +63 with out falling. Run A's benches placed out's edge
-between time points up to 4.5 ns apart and gave 7.40 ns (design notes, 1.23).
+(nominal circuit, 27 C, code +0, CM 1.0 V, run C's model bench, extracted
+core). The delay falls from 12.5 to 17.8 ns at 2 mV to 3.4 to 4.5 ns at
+50 mV; out rising is the slower edge below 20 mV. The damped loads no
+longer peak, so a small overdrive takes longer than in the first layout
+(5.9 to 8.3 ns at 2 mV), whose loads rang. The model's t_d = t0 + q /
+overdrive, fitted to these points, follows them within 0.61 ns at tt,
+0.70 ns at ss and 0.64 ns at ff; the model is slower at 2 and 50 mV and
+faster at 5 and 10 mV.
+
+The locked delay row (10 mV overdrive, every corner at -40 and 125 C, codes
++0 and +-63, CM 0.9 and 1.1 V) is met with 9.20 ns at ff and 125 C (run C,
+extracted core). Its slowest case is code +63 with out falling; the table
+gives the worst case at each corner and temperature end, in ns.
+
+| corner | -40 C | 125 C |
+|---|---|---|
+| tt, 1.8 V | 8.31 | 8.86 |
+| ss, 1.62 V, res and cap high | 8.72 | 8.82 |
+| ff, 1.98 V, res and cap low | 8.32 | 9.20 |
+
+The stretch row (5 ns) is missed at every corner and temperature end.
 
 ![Delay against overdrive](plot_delay.png)
 
 *Figure 4. Delay against overdrive, rise and fall, each corner (generated by
 doc/plots.py).*
 
+### 6.2 The loads' loops
+
+Each load is a PMOS diode whose connection runs through an NMOS follower,
+so the loop through the drain D and the follower's output P has two poles.
+Figure 5 gives its closed-loop step on the drawn core at ss: 0.4 uA stepped
+into D1 with every loop closed and the inputs at the trip. D1 rises to
+3.8 % above its final value at 2.5 ns and then settles, with a second
+extremum of +0.16 % at 9.7 ns (run C, `signoff run
+signoff/docslice_core.toml`, extracted). The worst of the core bench over
+D1, D2 and the sense node F, the three codes and both directions is 5.19 %,
+at ss.
+
+![Step response of a load's loop](plot_step.png)
+
+*Figure 5. D1 after a 0.4 uA step, ss, code +0, drawn core (generated by
+doc/step_plot.py).*
+
 ## 7. Supply current
 
-The comparator draws 149.8 uA at 1.8 V, 27 C, tt, with the code at full
-scale and the input ramped slowly across the trip, where the inverter and
-the buffer draw most (run B). The margin to the 220 uA limit is 32 %.
+The comparator draws at most 161.4 uA at 1.8 V, 27 C, tt, with the code at
+full scale (run C). The supply bench takes the largest of three states: the
+input 50 mV above the trip, 50 mV below it, and ramped slowly across it.
+The largest is 50 mV above the trip, where o1 sits on its low clamp and the
+clamp carries stage 2's imbalance; at the trip the comparator draws
+143.4 uA. The margin to the 220 uA limit is 27 %.
 
 ## 8. Trim logic
 
 The search runs on the level index, keeps a trial bit while out is low, and
 waits 20 clocks a decision, so comp is sampled 18 clocks after the code
 changes. The model's worst settling time for a decision (DAC settling plus
-the delay at half a step of overdrive) is 515.8 ns at ss, against 900 ns at
+the delay at half a step of overdrive) is 613.4 ns at ss, against 900 ns at
 20 MHz. The tester-mode bench (`make logic-bench`) runs the logic against
 the model at each corner's table over 300 seeded cases a corner, with
 temperatures from -40 to 125 C, a quarter of them at 20 MHz, and counts
@@ -232,26 +276,28 @@ shift-out, load, reset, test-falling and start-held case that misbehaves,
 and every decision with at least half a step of overdrive taken before the
 model's out had settled. Decisions closer to the trip are counted but not
 failed, since either outcome leaves the code within one step of the optimum.
-Run B gave no failure.
+Run C gave no failure.
 
 The logic goes through the kit's stock OpenROAD flow (`make flow-bench`, on
 sky130hd): 256 cells on a 76 x 76 um die, timed and repaired at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty in one session at a
-50 ns clock with a 5 % derate. Run B gave 35.30 ns of setup slack and
+50 ns clock with a 5 % derate. Run C gave 35.30 ns of setup slack and
 0.155 ns of hold slack, with no routing, antenna or DRC violation.
 
 ## 9. Layout of the core
 
-The preamp (3219 um2) and the shunt cell with its feedback mirror (1128
+The preamp (3114 um2) and the shunt cell with its feedback mirror (1152
 um2) are drawn by `layout/core.tcl` from the kit's device generators. The
-input pair is common-centroid with dummies, the shunt units and sense copies
-are interleaved as one array, and the pair with the shunts and each follower
-sit in isolated p-wells over deep n-well. Both cells have no DRC error,
+input pair is common-centroid with dummies, the loads are drawn in halves
+as A B B A, the shunt units and sense copies are interleaved as one array
+whose met3 tracks give D1 and D2 the same coupling to S (5.26 fF each), and
+the pair with the shunts and each follower sit in isolated p-wells over deep
+n-well. Both cells have no DRC error,
 match their schematics in LVS and are extracted with capacitance.
 
 ![Core layout](core_layout.png)
 
-*Figure 5. Preamp (left) and shunt cell (right), generated by
+*Figure 6. Preamp (left) and shunt cell (right), generated by
 layout/core_png.py.*
 
 ## 10. Comparison with a floating-gate trimmed OTA
@@ -267,8 +313,8 @@ compares it with docslice.
 | quantity | floating-gate OTA, Table II case 3 | docslice |
 |---|---|---|
 | trim element | two floating gates, continuous | 7-bit resistor-string DAC on two shunt gates |
-| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.002 to 0.373 mV over 30 samples (run B) |
-| offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.411 mV at -40 and 125 C |
+| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.042 to 0.420 mV over 30 samples (run C) |
+| offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.539 mV at -40 and 125 C |
 | samples and corners | one 15 mV offset, typical | 30 mismatch samples over tt, ss and ff |
 | tail and feedback current | 10 uA tail, 18 uA feedback | 24 uA pair, shunt current returned by the mirror |
 

@@ -265,6 +265,27 @@ writes v(out) and v(vdd) of each sign's ramp, and supply_post.py voids the
 run unless out crosses vdd/2 upward between 1 and 12 us for both signs;
 its tests include a run whose second sign never rises.
 
+### 1.26 The model's agreement row missed after the damped signal path
+The first sign-off run of the damped circuit (commit 9448f13) missed
+model_agreement by 4 uV: ss sample 1, untrimmed -12.4 mV and code -30, gave
+0.304 mV of model minus transistors at -40 C (0.219 mV at 27 C). The model
+took the nominal step, and this sample's own step lay 1.4 % below it, an
+error that grows with the code. The model now takes each sample's own step
+on each sign as a ratio to the nominal one (k- and k+ in
+model/docslice_model.sv), which the model bench measures on the sample's
+transfer at 27 C over the 15 levels on each side of the code centre; the
+step's temperature dependence still comes from the corner's table. The same
+sample then gives 0.120 mV, and the nine samples lie within -0.051 and
++0.120 mV (`signoff sim signoff/docslice.toml model`, commit c356e2e).
+
+### 1.27 CI time with the delay at both temperature ends
+With the delay rows at -40 and 125 C at every corner, the delay bench runs
+nine times a sign-off, and the first sign-off run of the damped circuit (commit 9448f13) took
+28.6 minutes on eight cores, 225 CPU-minutes in all (function 64, model 44,
+delay 35, trim 26). The damped loops settle within 10 ns of an edge (2.6), so
+the delay and model benches now end each edge's transient 59 ns after it
+rather than 99 ns; no corner, sample or case was dropped.
+
 ## 2. Limits missed and their attempts
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -500,11 +521,22 @@ nb is 15/4, and in triode its gate couples ob's swing into nb, which is the
 gate of every sink of the comparator. The limiters keep their gates on the
 rails. Less follower current (46b, sinks 10/1) moves the follower's pole
 down, and more sink drain (44b, 30/4) adds to C_P; both raise the
-overshoot. Attempt 46 is the circuit built in this revision: the damping
+overshoot. Two more changes made attempt 46 the circuit built in this revision. On the
+signoff benches (schematic) its loads kept only 0.073 V of Vds - Vdsat at
+125 C (sat bench, ff), against the 0.1 V of the saturation row: the 16/1
+sinks give the followers 12 uA, and the margin is about |Vt3| - Vgs_f.
+Followers of 8/0.5 (attempt 47) lower Vgs_f by 50 mV and give 0.12 V or more,
+with 3.7 / 4.4 % at ss and the same delays. The delay bench's slowest case
+then turned out to be out rising at code +63 (9.25 ns at ss 125 C on the
+schematic, before the followers' change): o1 falls from its high rail with
+the PMOS cascode xmc6 in triode. A second clamp (attempt 48), a PMOS from o1
+to vss with its gate on pc and its own n-well on o1, holds o1 below
+pc + |Vt| and brought that case from 8.70 to 7.74 ns at ss 125 C and from
+8.40 to 7.40 ns at ff 125 C (quick decks). In the built circuit the damping
 capacitors' 0.13 pF settle the loop, the lighter P (half the gate area of
 the loads and copies, half the sink's drain) keeps that capacitance small
-enough for D's recovery, and the clamp takes the triode recovery out of
-stage 2. Its figures on the signoff benches, and with the preamp drawn and
+enough for D's recovery, and the two clamps take the triode recovery out of
+stage 2. Its figures on the sign-off benches, with the preamp drawn and
 extracted, are in 2.6.
 
 ### 2.5 The loads' loop and the delay budget, by hand
@@ -559,6 +591,38 @@ loads lift P1 - P2 to about 25 mV for 3 ns and so carry stage 2 through in
 4 ns. A damped preamp therefore needs stage 2 to gain about three times in
 current per mV or to lose most of its swing and triode charge, and the
 inverter's limiters (0.87 uA at ss 125 C) are the third term.
+
+### 2.6 The damped signal path in the sign-off runs
+Run C (`signoff run` of both configurations on commit RUNC, the preamp
+and shunt cell extracted) gives, against the built circuit of run B:
+
+| figure | run B (bypass) | run C (damped) |
+|---|---|---|
+| core_loop_overshoot, drawn core | 49.1 % at ss | 5.19 % at ss |
+| D1 step at ss, level 64, extrema | +46.7 % at 2.5 ns, -5.7 % at 7.5 ns | +3.80 % at 2.5 ns, +0.16 % at 9.7 ns, -0.40 % at 22.1 ns |
+| delay, worst | 7.71 ns at ff (corner temperatures only) | 9.20 ns at ff 125 C (every corner at -40 and 125 C) |
+| delay at ss 125 C 1.62 V | 8.65 ns (design review, R5.3) | 8.82 ns |
+| delay after the model bench's 2 mV overdrive | 5.9 to 8.3 ns | 12.5 to 17.8 ns |
+| supply current, tt, largest state | 149.8 uA | 161.4 uA (+50 mV above the trip) |
+| stage-2 gain (DR6) | 1108 | 862 |
+| saturation margin | 0.109 V | 0.108 V |
+| untrimmed offset sigma, tt | 5.10 mV | 7.71 mV |
+| drift, 10 samples a corner | 0.411 mV | 0.539 mV |
+| model minus transistors | -0.165 mV | MODELW |
+
+The delay row is met at every corner and temperature end with 0.8 ns to
+spare, and the stretch row (5 ns) is missed everywhere: a 10 mV overdrive
+leaves stage 2 a few uA, and o1 still has to swing from its clamp to the
+inverter's threshold, 0.3 to 0.5 V. The largest supply current rose by
+12 uA and now comes with the input 50 mV above the trip: there o1 rests on
+the low clamp, which then carries stage 2's imbalance current. The current buys the
+delay row (the clamps took 5 ns off the slowest case, 2.4) and stays within
+the 165 uA target. The untrimmed sigma rose because the loads and stage 2's
+copies now have half the gate area (5.6/0.35 against 8/0.5): the trim reach
+of 22.3 mV at ff now covers 2.9 sigma instead of 4.4, which the half-step
+search's larger step is to restore. The smaller gain at low overdrive is
+the cost of the damping: the first layout's loads rang and lifted P1 - P2 to
+three times its final value, which carried small overdrives through.
 
 ## 3. Corner crossings
 
