@@ -18,6 +18,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 PERIOD = 100e-9
 STEP = 1e-9
 STATES = ("p50", "m50", "trip")
@@ -55,34 +58,8 @@ def read_wave(path):
 
 
 def read_out(path):
-    """Times, v(out) and v(vdd) of a four-column wrdata file, times rising."""
-    times, out, vdd = [], [], []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            if not line.strip():
-                continue
-            cols = line.split()
-            if len(cols) != 4:
-                raise ValueError("%s:%d: expected 4 columns, found %d" % (path, n, len(cols)))
-            try:
-                x = [float(c) for c in cols]
-            except ValueError:
-                raise ValueError("%s:%d: not a number" % (path, n)) from None
-            if not all(math.isfinite(c) for c in x):
-                raise ValueError("%s:%d: not a number" % (path, n))
-            if x[2] != x[0]:
-                raise ValueError("%s:%d: time columns differ" % (path, n))
-            if times and x[0] < times[-1]:
-                raise ValueError("%s:%d: time runs backwards" % (path, n))
-            if times and x[0] == times[-1]:
-                out[-1], vdd[-1] = x[1], x[3]
-                continue
-            times.append(x[0])
-            out.append(x[1])
-            vdd.append(x[3])
-    if len(times) < 2:
-        raise ValueError("%s: no data" % path)
-    return times, out, vdd
+    """Times, v(out) and v(vdd) of a trip ramp's wrdata file, times rising."""
+    return wrdata.read_two(path, merge_repeated=True)
 
 
 def rises_at(times, out, vdd, start=RAMP_START, end=RUN_END):

@@ -4,11 +4,14 @@
 import math
 
 
-def read_two(path):
+def read_two(path, merge_repeated=False):
     """Time and the two vectors of a wrdata file (time, a, time, b a row).
 
     Raises ValueError on a missing value, a number that is not finite,
     unequal time columns, time that does not rise, or fewer than two rows.
+    With merge_repeated, a row at the time of the row before replaces it
+    (ngspice repeats a time point at some breakpoints) and only time that
+    runs backwards fails.
     """
     t, a, b = [], [], []
     with open(path) as f:
@@ -26,6 +29,9 @@ def read_two(path):
                 raise ValueError("%s:%d: value not finite" % (path, n))
             if x[0] != x[2]:
                 raise ValueError("%s:%d: time columns differ" % (path, n))
+            if t and merge_repeated and x[0] == t[-1]:
+                a[-1], b[-1] = x[1], x[3]
+                continue
             if t and x[0] <= t[-1]:
                 raise ValueError("%s:%d: time does not rise" % (path, n))
             t.append(x[0])

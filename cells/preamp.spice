@@ -61,7 +61,7 @@ xms1  P1  nb  vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 xms2  P2  nb  vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * damping: MOS capacitors (~0.13 pF) from each D to vss set the loop's
 * crossover gm3 / C_D below the follower's pole, for about 5 % overshoot
-* (core bench); 6/4 gave 3 % and 1 ns more delay, 3/4 gave 10 %
+* (core bench); 5/4 gave 3 % and 0.8 ns more delay, 3/4 gave 10 %
 xcb1  vss D1  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb2  vss D2  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

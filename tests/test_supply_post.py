@@ -171,6 +171,15 @@ class RiseTests(unittest.TestCase):
             self.assertEqual(len(times), 4)
             self.assertAlmostEqual(supply_post.rises_at(times, out, vdd), 7.25e-6, delta=1e-12)
 
+    def test_repeated_time_keeps_the_later_row(self):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "w")
+            with open(path, "w") as f:
+                f.write("1e-6 0 1e-6 1.8\n6e-6 0.2 6e-6 1.8\n6e-6 1.6 6e-6 1.8\n12e-6 1.8 12e-6 1.8\n")
+            times, out, vdd = supply_post.read_out(path)
+            self.assertEqual(times, [1e-6, 6e-6, 12e-6])
+            self.assertEqual(out, [0.0, 1.6, 1.8])
+
     def test_garbled_out_file_fails(self):
         for name in ("out_garbled.txt", "out_not_a_number.txt"):
             with self.assertRaises(ValueError):
