@@ -217,7 +217,8 @@ rows still open are listed with their figures in ``signoff/pending``.
        crossings add ss 125 C 1.62 V with resistors high and low
      - delay bench (locked rows delay, delay_stretch); ``make crossings``
        (design notes, section 3)
-     - met; stretch (5 ns) missed
+     - met at every corner; stretch (5 ns) missed; the ff crossing with the
+       resistors high misses (10.76 ns, ``signoff/pending``)
    * - R5.6
      - the supply bench's guard read a stale measurement for the second
        sign; the shunt cell's met3 coupled D1 to S with 9.6 fF and D2 with

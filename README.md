@@ -58,7 +58,7 @@ The top cell `docslice` has the following ports.
 | out | digital out | 0 or vdd | 1 when v(inp) - v(inn) is above the trimmed offset (hd buf_2) |
 | drvoff | digital out | 0 or vdd | 1 in test mode: the input drivers must be released to 1 MOhm or more |
 
-With the drivers released to 1 MOhm and 20 mV apart, at most 0.0094 mV is
+With the drivers released to 1 MOhm and 20 mV apart, at most 0.0095 mV is
 left between the inputs (testsw bench, every corner). Drivers left at 1 kOhm
 would leave several mV at the pair, and the search would trim it in as
 offset.
@@ -88,14 +88,15 @@ The table gives each row of the specification's locked limits with its worst
 figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low), over -40 and 125 C at every corner for
 the delay rows, and over the mismatch samples that the row names. Every
-figure comes from `signoff run signoff/docslice.toml` on commit RUNC
+figure comes from `signoff run signoff/docslice.toml` on commit 2eb1a62
 (run C, also named by the datasheet). The preamp and the shunt cell are
 simulated from their extracted layout (capacitance) in every bench, and the
 other blocks from their schematics; signoff marks such mixed runs "on the
 schematic" in its table, and its notes list the blocks that had no layout.
 Model figures come from the real-number model with the tables that run C's
-model bench checks. Rows not met would be listed with their reasons in
-`signoff/pending`, which holds none.
+model bench checks. No row of the two sign-off configurations is open;
+`signoff/pending` lists the two rows that miss at a corner crossing outside
+CI (below).
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
@@ -113,7 +114,7 @@ model bench checks. Rows not met would be listed with their reasons in
 | supply current, full-scale code, tt (largest of +-50 mV and the trip) | <= 220 uA | 161.4 uA | tt | extracted core | met |
 | tail-feedback loop gain, peak | <= -6 dB | -24.6 dB | ff | extracted core | met |
 | start-up failures, fast and slow supply ramps, test mode | 0 | 0 | all | extracted core | met |
-| model minus transistors, trimmed offset, -40, 27, 125 C, 3 samples | +-0.3 mV | MODELW | MODELWHERE | model, extracted core | met |
+| model minus transistors, trimmed offset, -40, 27, 125 C, 3 samples | +-0.3 mV | 0.120 mV | ss sample 1 | model, extracted core | met |
 | outputs unknown after reset (Icarus) | 0 | 0 | | RTL | met |
 | tester-mode bench around the model, failures | 0 | 0 | | RTL, model | met |
 | worst setup slack, slow and fast, 5 % derate | >= 0 | 35.30 ns | slow | routed logic | met |
@@ -160,7 +161,11 @@ damped comparator within the delay row (design notes, 2.4 to 2.6).
 
 The corner crossings outside CI (slow and cold, fast and hot at 1.62 and
 1.98 V, slow and hot at 1.62 V with resistors high and low, resistors
-against transistors) are recorded in the design notes, section 3.
+against transistors) are recorded in the design notes, section 3. Two rows
+miss there and stand in `signoff/pending`: the delay at ff with the
+resistors and capacitors high (10.76 ns at -40 C, 10.17 ns at 125 C), and
+the lsb bench's mean step at ss with them low (0.294 mV against 0.3 mV),
+which the first layout's circuit missed the same way.
 
 ## 3. Use
 

@@ -21,7 +21,7 @@ out.
 ## 1. Figures and their runs
 
 Every figure names where it comes from. Transistor figures come from
-`signoff run signoff/docslice.toml` on commit RUNC (run C), with the
+`signoff run signoff/docslice.toml` on commit 2eb1a62 (run C), with the
 preamp and the shunt cell simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. signoff marks
 such mixed runs "on the schematic" in its table. Figures of the drawn core
@@ -40,8 +40,10 @@ Benches that need other temperatures sweep them inside one run (trim at
 27 C, then -40 and 125 C). Mismatch runs use fixed seeds. The corner
 crossings (slow and cold, fast and hot at 1.62 and 1.98 V, slow and hot at
 1.62 V with resistors high and low, resistors against transistors) are run
-outside CI by `make crossings` and recorded in the
-design notes, section 3.
+outside CI by `make crossings` and recorded in the design notes, section 3.
+Two rows miss there: the delay at ff with the resistors and capacitors high
+(10.76 ns at -40 C) and the lsb bench's mean step at ss with them low
+(0.294 mV against 0.3 mV).
 
 ## 2. Ports
 
@@ -111,7 +113,7 @@ from.
 | tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run C, extracted core |
 | start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run C, extracted core |
 | closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 5.19 % | ss | run C, core alone, extracted |
-| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | MODELW | MODELWHERE | run C, model and extracted core |
+| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | 0.120 mV | ss sample 1 | run C, model and extracted core |
 | outputs unknown after reset | 0 | 0 | | run C, RTL in Icarus |
 | failures of the tester-mode bench around the model | 0 | 0 | | run C, RTL and model in Icarus |
 | worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run C, routed logic |
@@ -192,8 +194,8 @@ the code centre at -40, 27 and 125 C, the code that the search found and the
 sample's own step on each sign (measured 15 levels either side of the code
 centre at 27 C), with the step's temperature dependence from the nominal
 tables of the same corner. Figure 3 shows the model minus the transistors
-for three samples a corner (run C). The worst difference is MODELW
-(MODELWHERE). Without the sample's own step the first run of this circuit
+for three samples a corner (run C). The worst difference is 0.120 mV
+(ss sample 1). Without the sample's own step the first run of this circuit
 gave 0.304 mV for ss sample 1 (code -30), whose step lies 1.4 % below the
 nominal one (design notes, 1.26); the comparison covers the codes that the
 three samples need, from -37 to -4 (all negative), and no forced large code.

@@ -280,11 +280,23 @@ sample then gives 0.120 mV, and the nine samples lie within -0.051 and
 
 ### 1.27 CI time with the delay at both temperature ends
 With the delay rows at -40 and 125 C at every corner, the delay bench runs
-nine times a sign-off, and the first sign-off run of the damped circuit (commit 9448f13) took
-28.6 minutes on eight cores, 225 CPU-minutes in all (function 64, model 44,
-delay 35, trim 26). The damped loops settle within 10 ns of an edge (2.6), so
-the delay and model benches now end each edge's transient 59 ns after it
-rather than 99 ns; no corner, sample or case was dropped.
+nine times a sign-off (the sign-off corners' own temperatures stay for the
+extra-transition row), and the first sign-off run of the damped circuit
+(commit 9448f13) took 28.6 minutes for its benches on eight cores, 225
+CPU-minutes in all (function 64, model 44, delay 35, trim 26). The damped
+loops settle within 10 ns of an edge (2.6), so the delay and model benches
+now end each edge's transient 59 ns after it rather than 99 ns; no corner,
+sample or case was dropped, and the figures are the same to four decimals.
+It saved little: each delay case spends about 20 s of its 40 s on the
+bisection of its trip (15 operating points of the whole circuit), and the
+transients are the rest. Run C (commit 2eb1a62) took 33.7 minutes for
+`signoff run signoff/docslice.toml` (30.6 for the benches, 3.1 for the
+planted faults), with a one-core run of the drawn core sharing the machine
+for about 15 of them; the clean-clone `.ci/run` time is given in the README.
+The 30-minute aim is not met. The levers left are the delay bench's trip
+(the fixture's servo gives it in one operating point, as the core bench
+uses it) and the trim bench's 256 servo checks; neither is taken in this
+revision.
 
 ## 2. Limits missed and their attempts
 
@@ -442,17 +454,12 @@ M8 as a8 rises to 0.45 V. Stage 2 gets faster with smaller NMOS cascodes and
 mirror (25 to 31) or more current (27), but those versions miss the
 saturation row (at least 0.1 V) or DR6 (gain at least 400), or the supply
 target of 165 uA (25 % under the locked 220 uA) once combined with extra
-followers. No version met both the overshoot and the delay rows with every
-other row held. The built core keeps the D-to-P MOS bypass (attempt "as
-built"); a fourth block, a gain stage between the preamp and stage 2 or a
-clamp that keeps o1 off its rails, is the step not taken.
-
-The delay row was met before and is locked, so the loads keep the bypass:
-the core rows (core_loop_overshoot in docslice_core and core_overshoot in
-docslice, both on the extracted core: 49.1 % at ss) stay open in the
-pending list with these attempts. Keeping the starved load above 6 uA (15,
-16) did not speed up the slow case; the probes above give its cause under
-damping.
+followers. No version up to 35 met both the overshoot and the delay rows
+with every other row held, and the circuit of that revision kept the D-to-P
+MOS bypass (attempt "as built"), with the core rows (49.1 % at ss on the
+extracted core) open in the pending list. Keeping the starved load above
+6 uA (15, 16) did not speed up the slow case; the probes above give its
+cause under damping.
 
 Attempts 36 to 40 follow the analysis of 2.5: a lighter P against D, stage
 2 taken off the loads' gates, and stage 2's recovery from its rail. They are
@@ -593,7 +600,7 @@ current per mV or to lose most of its swing and triode charge, and the
 inverter's limiters (0.87 uA at ss 125 C) are the third term.
 
 ### 2.6 The damped signal path in the sign-off runs
-Run C (`signoff run` of both configurations on commit RUNC, the preamp
+Run C (`signoff run` of both configurations on commit 2eb1a62, the preamp
 and shunt cell extracted) gives, against the built circuit of run B:
 
 | figure | run B (bypass) | run C (damped) |
@@ -608,7 +615,7 @@ and shunt cell extracted) gives, against the built circuit of run B:
 | saturation margin | 0.109 V | 0.108 V |
 | untrimmed offset sigma, tt | 5.10 mV | 7.71 mV |
 | drift, 10 samples a corner | 0.411 mV | 0.539 mV |
-| model minus transistors | -0.165 mV | MODELW |
+| model minus transistors | -0.165 mV | 0.120 mV |
 
 The delay row is met at every corner and temperature end with 0.8 ns to
 spare, and the stretch row (5 ns) is missed everywhere: a 10 mV overdrive
@@ -629,32 +636,61 @@ three times its final value, which carried small overdrives through.
 `make crossings` runs each block's shortest bench at the crossings that the
 specification's ranges allow (benches/crossings.toml): slow and cold (ss,
 -40 C, 1.62 V, which is the ss corner), fast and hot at low supply (ff_hot_low,
-125 C, 1.62 V), fast and hot at high supply (ff, 125 C, 1.98 V), and the
-passives against the transistors (ss_res_low: ss -40 C 1.62 V with res and cap
-low; ff_res_high: ff 125 C 1.98 V with res and cap high). The run below is on
-this revision's circuit, the core extracted from its layout (preamp and
-shunt) and the other blocks on the schematic, nominal devices; it took about
-15 minutes on eight cores. Worst figure of each row at each crossing:
+125 C, 1.62 V), fast and hot at high supply (ff, 125 C, 1.98 V), slow and hot
+at low supply with the resistors and capacitors high and low
+(ss_hot_res_high, ss_hot_res_low: ss 125 C 1.62 V), and the passives against
+the transistors (ss_res_low: ss -40 C 1.62 V with res and cap low;
+ff_res_high: ff 125 C 1.98 V with res and cap high). The delay rows run every
+crossing at -40 and 125 C, as at the sign-off corners, so their figures at
+ss_hot_res_high and ss_hot_res_low are those of ss and ss_res_low. The run
+below is on commit 2eb1a62 (the damped signal path), the core extracted
+from its layout and the other blocks on the schematic, nominal devices; it
+took 29 minutes on eight cores. Worst figure of each row at each crossing:
 
-| row | limit | ss | ff_hot_low | ff | ss_res_low | ff_res_high |
-|---|---|---|---|---|---|---|
-| testsw, dr1_test_short | <= 0.2 mV | 0.009 | 0.016 | 0.009 | 0.009 | 0.009 |
-| sat, sat_margin | >= 0.1 V | 0.109 | 0.117 | 0.123 | 0.104 | 0.115 |
-| fbratio, fb_return | +-3 % | -1.40 | +1.22 | +1.76 | -1.34 | +1.60 |
-| core, core_overshoot | <= 10 % | 49.1 | 43.8 | 42.9 | 48.2 | 43.4 |
-| tailfb, loop gain | <= -6 dB | -24.7 | -24.8 | -24.6 | -25.9 | -23.6 |
-| stage2, gain | >= 400 | 1108 | 906 | 1241 | 1185 | 1202 |
-| dacsettle | <= 1000 ns | 504 | 395 | 396 | 450 | 488 |
-| lsb, dr5_lsb_tempco | +-5 % | +1.9 | +1.4 | +2.4 | +2.7 | +4.1 |
-| cm, cm_shift | <= 1.5 mV | 1.04 | 0.64 | 0.45 | 0.65 | 0.68 |
-| delay | <= 10 ns | 6.71 | 7.41 | 7.71 | 6.53 | 8.00 |
+| row | limit | ss | ff_hot_low | ff | ss_res_low | ff_res_high | ss_hot_res_high | ss_hot_res_low |
+|---|---|---|---|---|---|---|---|---|
+| testsw, dr1_test_short | <= 0.2 mV | 0.009 | 0.016 | 0.010 | 0.009 | 0.009 | 0.014 | 0.014 |
+| sat, sat_margin | >= 0.1 V | 0.108 | 0.120 | 0.125 | 0.105 | 0.118 | 0.108 | 0.105 |
+| fbratio, fb_return | +-3 % | -1.37 | +1.18 | +1.73 | -1.31 | +1.57 | -1.37 | -1.31 |
+| core, core_overshoot | <= 10 % | 5.19 | 1.45 | 1.20 | 4.60 | 1.51 | 2.21 | 1.91 |
+| tailfb, loop gain | <= -6 dB | -24.7 | -24.9 | -24.6 | -26.0 | -23.7 | -24.7 | -25.7 |
+| stage2, gain | >= 400 | 1056 | 585 | 862 | 1105 | 844 | 522 | 526 |
+| dacsettle | <= 1000 ns | 505 | 396 | 396 | 451 | 488 | 496 | 404 |
+| lsb, dr5_lsb_tempco | +-5 % | +1.9 | +1.5 | +2.4 | +2.7 | +4.1 | +1.9 | +2.7 |
+| lsb, lsb_step | 0.3 to 0.9 mV | 0.420 | 0.331 | 0.348 | 0.294 | 0.503 | 0.420 | 0.294 |
+| cm, cm_shift | <= 1.5 mV | 1.04 | 0.64 | 0.45 | 0.65 | 0.68 | 0.93 | 0.56 |
+| delay, -40 C | <= 10 ns | 8.72 | 7.53 | 8.31 | 7.91 | 10.76 | 8.72 | 7.91 |
+| delay, 125 C | <= 10 ns | 8.82 | 8.12 | 9.20 | 8.46 | 10.17 | 8.82 | 8.46 |
+| delay, extra transitions | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Every row holds at every crossing but the core's overshoot, which misses at
-all of them as at the sign-off corners (2.4). The trim step's tempco comes
-closest to its limit with the resistors high at the fast hot corner (+4.1 %
-at 125 C), and the saturation margin with the resistors low at the slow cold
-corner (0.104 V, the stage-2 NMOS cascode xmc7 at 125 C). The start-up bench was not
-run at the crossings; it runs at the three sign-off corners in CI. The delay row was run again at the five
-crossings with the mended bench (1.23; `signoff sim benches/crossings.toml
-delay`, commit e405d73): the old bench had given 6.0, 6.0, 7.4, 5.8 and
-6.0 ns. With the mended bench the slowest crossing is ff_res_high, 8.00 ns.
+Two rows miss at a crossing, and both are listed in `signoff/pending`:
+
+- The delay at ff_res_high, 10.76 ns at -40 C and 10.17 ns at 125 C
+  (10.39 and 10.76 ns at -40 C for CM 0.9 and 1.1 V), code +63 with out
+  falling; the same cases at ff give 8.27 and 8.32 ns. With the resistors
+  high the string gives the shunts a larger full-scale difference, so during
+  the 100 mV underdrive the far load carries little more than its shunt's
+  current, and its D node and stage 2's copy recover from further away. On
+  the schematic (local deck, ff -40 C 1.98 V) the case gives 8.75 ns with
+  the resistors high and 6.91 ns with them low, with P1 - P2 crossing zero
+  at the same time in both, so the extra time lies in stage 2. The first
+  layout gave 8.00 ns there at 125 C (run B's circuit), so the damped path
+  costs 2.2 ns at this crossing against 1.5 ns at ff. Not mended in this
+  revision: a floor on the far load's current during the underdrive, or a
+  string whose full-scale difference does not grow with the resistors, are
+  the levers.
+- The mean trim step of the lsb bench at ss_res_low, 0.294 mV against the
+  0.3 mV of its own row (the trim bench's locked step row is not run at the
+  crossings). The first layout's circuit gives the same figure there
+  (0.2939 mV, commit 39afeb1, `signoff sim benches/crossings.toml lsb
+  --corner ss_res_low`): the step is the string's, which this revision did
+  not touch, and the row was added after the last crossings run. With the
+  resistors 14 % low the string's current and the step fall with them; the
+  half-step search, which is to enlarge the step for reach, is where it will
+  be mended.
+
+The start-up bench was not run at the crossings; it runs at the three
+sign-off corners in CI. Before this revision, on the first layout's circuit
+(commit e405d73, mended delay bench), the slowest crossing for the delay
+was ff_res_high with 8.00 ns, and the core's overshoot missed at every
+crossing (42.9 to 49.1 %).
