@@ -293,10 +293,16 @@ transients are the rest. Run C (commit 2eb1a62) took 33.7 minutes for
 `signoff run signoff/docslice.toml` (30.6 for the benches, 3.1 for the
 planted faults), with a one-core run of the drawn core sharing the machine
 for about 15 of them; the clean-clone `.ci/run` time is given in the README.
-The 30-minute aim is not met. The levers left are the delay bench's trip
-(the fixture's servo gives it in one operating point, as the core bench
-uses it) and the trim bench's 256 servo checks; neither is taken in this
-revision.
+The clean-clone `.ci/run` of commit 35295f9 took 30.8 minutes, over the
+30-minute aim. The delay bench now takes each case's trip from the
+fixture's offset servo in one operating point (as the core and stage-2
+benches do) and checks it with the servo open at 0.1 mV either side,
+where a 15-step bisection had taken half of the bench's time: one run at
+ff 125 C went from about 3.7 to 1.7 minutes. The servo moves inp and inn
+apart symmetrically, so the trip carries the offset's shift over half the
+offset's common-mode move, up to 14 mV at full scale: the delays moved by
+at most 0.03 ns (9.216 against 9.197 ns in the slowest case at ff 125 C).
+The trim bench's 256 servo checks are the lever left.
 
 ## 2. Limits missed and their attempts
 
