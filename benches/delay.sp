@@ -1,8 +1,6 @@
 delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 * For levels 64, 127 and 0 (codes +0, +63, -63) and CM 0.9 and 1.1 V, the
-* trip of inp (inn and vcm held at CM) is CM plus the offset that the
-* fixture's servo finds in one operating point, checked with the servo open
-* at 0.1 mV either side (a 15-step bisection took half the bench's time). Two
+* trip of inp (inn and vcm held at CM) is found by DC bisection. Two
 * transients then step inp alone through its 1 kOhm source with a 1 ns edge,
 * each from the operating point at its start (the state that a long hold
 * leaves):
@@ -19,7 +17,7 @@ delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 * Figures: tpd_ns (12 values), extra_transitions.
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
-.save v(out) v(inp) v(inn) v(vdd)
+.save v(out) v(inp) v(vdd)
 .control
 op
 let t = v(vdd)
@@ -35,31 +33,29 @@ foreach lvl 64 127 0
     alter vinn dc = $vc
     alter vcmx dc = $vc
 
-    * ---- trip of inp: the fixture's offset servo, then two points with
-    * it open, 0.1 mV either side, which must put out on opposite sides
-    alter vinp dc = $vc
-    alter vkserv dc = 1
-    op
-    let t = $vc + v(inp) - v(inn)
-    set trip = "$&t"
-    destroy all
-    alter vkserv dc = 0
-    let t = $trip - 0.0001
-    alter vinp dc = t
-    op
-    let t = v(out) lt $half
-    set oklo = "$&t"
-    destroy all
-    let t = $trip + 0.0001
-    alter vinp dc = t
-    op
-    let t = v(out) gt $half
-    set okhi = "$&t"
-    destroy all
-    if $oklo + $okhi lt 2
-      echo dbg level $lvl cm $vc servo check failed out_low_ok $oklo out_high_ok $okhi
-      let void = servo_check_failed
+    * ---- trip of inp by bisection, +-60 mV around CM
+    let t = $vc - 0.06
+    set lo = "$&t"
+    let t = $vc + 0.06
+    set hi = "$&t"
+    set k = 0
+    while $k < 15
+      let t = ($lo + $hi)/2
+      set mid = "$&t"
+      alter vinp dc = $mid
+      op
+      let t = v(out)
+      if t > $half
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+      destroy all
+      let t = $k + 1
+      set k = "$&t"
     end
+    let t = ($lo + $hi)/2
+    set trip = "$&t"
     let t = ($trip - $vc)*1000
     set offmv = "$&t"
     echo dbg level $lvl cm $vc trip_offset_mv $offmv

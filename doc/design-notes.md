@@ -294,15 +294,16 @@ transients are the rest. Run C (commit 2eb1a62) took 33.7 minutes for
 planted faults), with a one-core run of the drawn core sharing the machine
 for about 15 of them; the clean-clone `.ci/run` time is given in the README.
 The clean-clone `.ci/run` of commit 35295f9 took 30.8 minutes, over the
-30-minute aim. The delay bench now takes each case's trip from the
-fixture's offset servo in one operating point (as the core and stage-2
-benches do) and checks it with the servo open at 0.1 mV either side,
-where a 15-step bisection had taken half of the bench's time: one run at
-ff 125 C went from about 3.7 to 1.7 minutes. The servo moves inp and inn
-apart symmetrically, so the trip carries the offset's shift over half the
-offset's common-mode move, up to 14 mV at full scale: the delays moved by
-at most 0.03 ns (9.216 against 9.197 ns in the slowest case at ff 125 C).
-The trim bench's 256 servo checks are the lever left.
+30-minute aim. One attempt to shorten the delay bench failed: taking each
+case's trip from the fixture's offset servo in one operating point, with
+two points 0.1 mV either side and the servo open as a check, cut a run at
+ff 125 C from about 3.7 to 1.7 minutes, but in the clean-clone run of that
+commit (6315c6f) the check failed at ss 125 C, code -63, CM 1.1 V. The
+servo moves inp and inn apart symmetrically, so the common mode of its
+trip lies 13 mV from the one that the bench's steps use (inn held at CM),
+and at that corner the offset's shift over those 13 mV exceeded 0.1 mV. The
+bench is back to its bisection. A servo that moves inp alone would serve;
+it, and the trim bench's 256 servo checks, are the levers left.
 
 ## 2. Limits missed and their attempts
 
