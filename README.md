@@ -94,7 +94,11 @@ simulated from their extracted layout (capacitance) in every bench, and the
 other blocks from their schematics; signoff marks such mixed runs "on the
 schematic" in its table, and its notes list the blocks that had no layout.
 Model figures come from the real-number model with the tables that run C's
-model bench checks. No row of the two sign-off configurations is open;
+model bench checks. A clean-clone `.ci/run` of commit 35295f9, whose cells,
+benches, layout and model are those of run C, took 30.8 minutes on eight
+cores (over the 30-minute aim, design notes 1.27), ended SIGNOFF PASS for
+both configurations with 216 tests passed, and gave a values.csv equal to
+run C's. No row of the two sign-off configurations is open;
 `signoff/pending` lists the two rows that miss at a corner crossing outside
 CI (below).
 
