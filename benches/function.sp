@@ -7,9 +7,10 @@ function bench: trim search by the logic in d_cosim, then trip points at c-1, c,
 *   0.5-17 us    test = 1, drivers released: the sources sit 20 mV apart
 *                through 1 MOhm, so only a shorting test switch trims right
 *   1.0-15.0 us  search, 7 decisions of 20 clocks; 15.0-15.7 us shift-out
-*   W = 20, 45, 70 us, window k at level i_sar - 1 + k (loaded at W - 2.3 us):
-*                vd = -span until W + 1 us, up to +span at W + 9 us, held,
-*                down to -span from W + 10 to W + 18 us
+*   W = 20, 34, 48 us, window k at level i_sar - 1 + k (loaded at W - 2.3 us):
+*                vd = -span until W + 0.5 us, up to +span at W + 4.5 us, held,
+*                down to -span from W + 5 to W + 9 us (1 mV/us; at 0.5 mV/us
+*                over 8 us the offsets were within 0.01 mV, design notes 1.28)
 * The offset is the trip point of the input difference (the mean of the up
 * and down crossings, which cancels the comparator's lag). It falls as the
 * level rises. The deck writes the sar level, its counts and the three
@@ -36,13 +37,13 @@ rclk   clks   clk    50
 * ---------------------------------------------------------------- input drivers
 * 1 kOhm while drvoff = 0, released to 1 MOhm while drvoff = 1
 vinp   inps   0      pwl(0 {cm+10m} 15.5u {cm+10m} 15.6u {cm-span/2}
-+ 21u {cm-span/2} 29u {cm+span/2} 30u {cm+span/2} 38u {cm-span/2}
-+ 46u {cm-span/2} 54u {cm+span/2} 55u {cm+span/2} 63u {cm-span/2}
-+ 71u {cm-span/2} 79u {cm+span/2} 80u {cm+span/2} 88u {cm-span/2})
++ 20.5u {cm-span/2} 24.5u {cm+span/2} 25u {cm+span/2} 29u {cm-span/2}
++ 34.5u {cm-span/2} 38.5u {cm+span/2} 39u {cm+span/2} 43u {cm-span/2}
++ 48.5u {cm-span/2} 52.5u {cm+span/2} 53u {cm+span/2} 57u {cm-span/2})
 vinn   inns   0      pwl(0 {cm-10m} 15.5u {cm-10m} 15.6u {cm+span/2}
-+ 21u {cm+span/2} 29u {cm-span/2} 30u {cm-span/2} 38u {cm+span/2}
-+ 46u {cm+span/2} 54u {cm-span/2} 55u {cm-span/2} 63u {cm+span/2}
-+ 71u {cm+span/2} 79u {cm-span/2} 80u {cm-span/2} 88u {cm+span/2})
++ 20.5u {cm+span/2} 24.5u {cm-span/2} 25u {cm-span/2} 29u {cm+span/2}
++ 34.5u {cm+span/2} 38.5u {cm-span/2} 39u {cm-span/2} 43u {cm+span/2}
++ 48.5u {cm+span/2} 52.5u {cm-span/2} 53u {cm-span/2} 57u {cm+span/2})
 * the switch is on while its control, -v(drvoff), is above -vdd/2
 sdrvp  inps   inp    0 drvoff swdrv
 sdrvn  inns   inn    0 drvoff swdrv
@@ -87,7 +88,7 @@ aread  [s6 s5 s4 s3 s2 s1 s0 p2 p1 p0] [r6 r5 r4 r3 r2 r1 r0 q2 q1 q0] dbr
 + v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(q2) v(q1) v(q0)
 
 .control
-tran 10n 90u 0 20n
+tran 10n 58u 0 20n
 
 * ---------------------------------------------------------------- levels
 let vh = v(vdd)[0]/2
@@ -126,7 +127,7 @@ let lvw = vector(3)
 let clipped = 0
 set k = 0
 while $k < 3
-  let t = 20e-6 + 25e-6*$k
+  let t = 20e-6 + 14e-6*$k
   set w = "$&t"
   let t = $c - 1 + $k
   let t = (t lt 0)*0 + (t gt 127)*127 + (t ge 0)*(t le 127)*t
@@ -141,13 +142,13 @@ while $k < 3
   end
 
   * ramp ends: out low, high, low
-  let t = $w + 0.95e-6
+  let t = $w + 0.45e-6
   set at = "$&t"
   meas tran out_low1 find v(out) at=$at
-  let t = $w + 9.95e-6
+  let t = $w + 4.95e-6
   set at = "$&t"
   meas tran out_high find v(out) at=$at
-  let t = $w + 18.95e-6
+  let t = $w + 9.45e-6
   set at = "$&t"
   meas tran out_low2 find v(out) at=$at
   let bad = (out_low1 gt vh) + (out_high lt vh) + (out_low2 gt vh)
@@ -158,13 +159,13 @@ while $k < 3
   end
 
   * trip points
-  let t = $w + 1e-6
+  let t = $w + 0.5e-6
   set t1 = "$&t"
-  let t = $w + 9e-6
+  let t = $w + 4.5e-6
   set t2 = "$&t"
-  let t = $w + 10e-6
+  let t = $w + 5e-6
   set t3 = "$&t"
-  let t = $w + 18e-6
+  let t = $w + 9e-6
   set t4 = "$&t"
   let forced = (time gt $t2)*2*vh + (time gt $t1)*(time le $t2)*v(out)
   let t = $t1 - 0.1e-6

@@ -19,40 +19,42 @@ HEADER = """\
 *   node               ss -40 C 1.62 V       ff 125 C 1.62 V
 *                      CM 0.9    CM 1.1      CM 0.9    CM 1.1
 *   S                  0.32      0.51        0.45      0.65
-*   Gt = top tap       1.19      1.39        1.18      1.38
-*   Gr = bottom tap    1.05      1.25        1.06      1.26
-*   G1, G2 at +0       1.12      1.32        1.12      1.32
-*   G1/G2 at +63       1.19/1.05 1.39/1.25   1.18/1.06 1.38/1.26
-*   G1/G2 at -63       1.05/1.19 1.25/1.39   1.06/1.18 1.26/1.38
-*   delta, mV          1.11      1.10        0.91      0.90
-*   Vsd Gt source      0.43      0.23        0.44      0.24
+*   Gt = top tap       1.20      1.39        1.19      1.38
+*   Gr = bottom tap    1.05      1.25        1.07      1.26
+*   G1, G2 at +0       1.13      1.32        1.13      1.32
+*   G1/G2 at +63       1.20/1.05 1.40/1.25   1.19/1.07 1.38/1.27
+*   G1/G2 at -63       1.05/1.20 1.25/1.40   1.07/1.19 1.27/1.38
+*   delta, mV          1.15      1.14        0.94      0.94
+*   Vsd Gt source      0.42      0.22        0.43      0.24
 *   Vov shunt at Gr    0.10      0.10        0.18      0.18
-*   Vsg switch         1.05-1.19 1.25-1.39   1.06-1.18 1.26-1.38
-*   Vsg-|Vtp| at Gr    0.08      0.28        0.58      0.78
+*   Vsg switch         1.05-1.20 1.25-1.40   1.07-1.19 1.26-1.38
+*   Vsg-|Vtp| at Gr    0.08      0.28        0.59      0.78
 * Gr - S is a replica unit's Vgs at I_R/4; delta = I_R x R_u at the res
 * corner and temperature; switch gates at 0 V, |Vtp| 0.97 V (ss) and 0.48 V
 * (ff) with Vsb <= 0.14 V.
-* The Gt source stays in saturation at CM 1.1 V: Vsd 0.23-0.24 V against a
-* Vdsat of 0.07 (ss) and 0.10 V (ff), and its current falls 0.6 % from CM
+* The Gt source stays in saturation at CM 1.1 V: Vsd 0.22-0.24 V against a
+* Vdsat of 0.07 (ss) and 0.10 V (ff), and its current falls 0.6-0.7 % from CM
 * 0.9 to 1.1 V. The headroom plan's vdd - 0.25 V (1.37 V) for the source and
-* 1.35 V for the top tap, both now Gt, are missed there by 6-17 and 26-37 mV;
+* 1.35 V for the top tap, both now Gt, are missed there by 14-26 and 33-46 mV;
 * the margin is taken in Vsd instead.
-* The bottom shunt keeps 0.10 V of overdrive at ss -40 C (0.47-0.48 uA a
-* unit), so the shunts stay above threshold over the whole span.
+* The bottom shunt keeps 0.10 V of overdrive at ss -40 C (0.52 uA a unit),
+* so the shunts stay above threshold over the whole span.
 * Worst switch: Gr (t127) at ss -40 C, CM 0.9 V, 31 kOhm on; seven in series
 * into the 0.2 pF of G1 or G2. G1 - G2 settles to a quarter step in
-* 0.25-0.50 us after full-scale steps there (dacsettle bench).
+* 0.25-0.76 us after full-scale steps there (dacsettle bench); the longest
+* is set by Gt's capacitor to S, through the string (design notes 2.7).
 """
 
 # ---------------------------------------------------------------- sizes
 W_SW, L_SW = 1.0, 0.15      # mux and swap switches, pfet_01v8
 R_W, R_L = 1.0, 0.45        # string unit, res_high_po (~549 Ohm at 27 C)
-W_SRC, L_SRC = 40, 4        # string source and its diode, pfet_01v8: I_R = 2 uA
-W_SNK, L_SNK = 8, 6         # the diode's sink, nfet_01v8 at nb: 2 uA
+W_SRC, L_SRC = 40, 4        # string source and its diode, pfet_01v8: I_R = 2.08 uA
+W_SNK, L_SNK = 8.3, 6       # the diode's sink, nfet_01v8 at nb: 2.08 uA
 W_REP, L_REP = 1, 4         # replica unit, the shunt unit's size
 N_REP = 4                   # replica units in parallel at the bottom tap
 W_CG, L_CG = 5, 5           # MOS capacitors G1, G2 to S
-W_CR, L_CR = 5, 5           # MOS capacitor Gr to S
+W_CR, L_CR = 8, 8           # MOS capacitor Gr to S
+W_CT, L_CT = 12, 12         # MOS capacitor Gt to S
 W_INN, W_INP, L_INV = 0.65, 1.0, 0.15   # select-line inverters
 N_TAPS = 128                # t0 = Gt (top) .. t127 = Gr (bottom, replica)
 BITS = 6                    # magnitude bits code5..code0
@@ -118,12 +120,15 @@ def main():
     out.append(".subckt dac vdd vss S nb code6 code5 code4 code3 code2 code1 code0 G1 G2")
     out.append("")
     out.append("* " + "-" * 64 + " string source and replica")
-    out.append("* I_R = 2 uA into the top tap Gt, from a copy of a local PMOS diode at low")
+    out.append("* I_R = 2.08 uA into the top tap Gt, from a copy of a local PMOS diode at low")
     out.append("* density (Vdsat ~0.07 V): Gt sits within ~0.3 V of vdd at ss 125 C, CM")
     out.append("* 1.1 V, where a mirror at the bias cell's former pb density kept only")
     out.append("* 0.04 V of saturation margin. The diode's sink is L=6: at L=4 its current")
     out.append("* rose 2.2 % by 125 C and at L=8 fell 1.9 %, from its drain at ~1 V against")
-    out.append("* the reference diode's 0.6 V; the step's tempco follows it")
+    out.append("* the reference diode's 0.6 V; the step's tempco follows it. 8.3/6 rather")
+    out.append("* than 8/6 (2 uA): the step at ss with the resistors low was 0.294 mV;")
+    out.append("* 8.6/6 gave 0.335 mV there but 0.75 ns more delay at full scale (design")
+    out.append("* notes 2.7)")
     out.append(mos("xmsd", "ps", "ps", "vdd", "vdd", PFET, W_SRC, L_SRC))
     out.append(mos("xmss", "ps", "nb", "vss", "vss", NFET, W_SNK, L_SNK))
     out.append(mos("xmsrc", "Gt", "ps", "vdd", "vdd", PFET, W_SRC, L_SRC))
@@ -137,7 +142,7 @@ def main():
         out.append(mos("xmr%d" % k, "Gr", "Gr", "S", "S", NFET, W_REP, L_REP))
     out.append("")
     out.append("* " + "-" * 64 + " string")
-    out.append("* 127 units w=%s l=%s: ~549 Ohm, delta = 2 uA x R_u ~1.1 mV; the head" % (g(R_W), g(R_L)))
+    out.append("* 127 units w=%s l=%s: ~549 Ohm, delta = 2.08 uA x R_u ~1.14 mV; the head" % (g(R_W), g(R_L)))
     out.append("* (~299 Ohm, no tempco) is 54 % of R_u, so R_u moves -1.3 % / +2.8 % at")
     out.append("* -40 / 125 C. Poly over the n-well on Gt: its capacitance follows S.")
     for i in range(N_TAPS - 1):
@@ -170,11 +175,17 @@ def main():
     out.append("* " + "-" * 64 + " coupling capacitors to S")
     out.append("* nfet MOS capacitors, gate on G1, G2, Gr and Gt, drain = source = p-well on S;")
     out.append("* %s/%s ~0.2 pF, > 19x the G nodes' capacitance to ground, so G1, G2" % (g(W_CG), g(L_CG)))
-    out.append("* follow a step of S within 5 % (header)")
+    out.append("* follow a step of S within 5 %% (header). Gt has %s/%s (~1.2 pF) and" % (g(W_CT), g(L_CT)))
+    out.append("* Gr %s/%s (~0.55 pF): the string, taps and trees have ~0.46 pF to ground" % (g(W_CR), g(L_CR)))
+    out.append("* (tap wires, the switches' gates on the code lines), and with 5/5 at both")
+    out.append("* ends a fast step of S left about half of it on them; at full-scale codes")
+    out.append("* that common shift of G1, G2 against S is a differential shunt current,")
+    out.append("* which cost 2 ns of delay. Gt, which the replica does not hold, takes the")
+    out.append("* larger one; its settling through the string sets DR7 (design notes 2.7)")
     out.append(mos("xcg1", "S", "G1", "S", "S", NFET, W_CG, L_CG))
     out.append(mos("xcg2", "S", "G2", "S", "S", NFET, W_CG, L_CG))
     out.append(mos("xcgr", "S", "Gr", "S", "S", NFET, W_CR, L_CR))
-    out.append(mos("xcgt", "S", "Gt", "S", "S", NFET, W_CR, L_CR))
+    out.append(mos("xcgt", "S", "Gt", "S", "S", NFET, W_CT, L_CT))
     out.append("")
     out.append("* " + "-" * 64 + " wire estimates")
     out.append("* estimates of the wiring's capacitance to the substrate (not devices)")

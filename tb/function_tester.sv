@@ -10,7 +10,7 @@ module function_tester #(
   parameter int START      = 10,          // start high for this clock and the next
   parameter int TEST_END   = 170,         // test falls for this clock
   parameter int WINDOW     = 200,         // first clock of window 0's ramps
-  parameter int WINDOW_GAP = 250          // clocks from one window to the next
+  parameter int WINDOW_GAP = 140          // clocks from one window to the next
 ) (
   input  logic       clk,
   input  logic       sdo,

@@ -305,6 +305,21 @@ and at that corner the offset's shift over those 13 mV exceeded 0.1 mV. The
 bench is back to its bisection. A servo that moves inp alone would serve;
 it, and the trim bench's 256 servo checks, are the levers left.
 
+### 1.28 CI time: the function bench's windows
+The function bench was the largest share of a sign-off (64 of about 225
+CPU-minutes): each of its eight runs simulated 90 us, of which 75 us were
+the three trip windows, each with two 8 us ramps of 4 mV (0.5 mV/us). The
+windows now take 14 us each with 4 us ramps (1 mV/us), and the transient
+ends at 58 us; the search, the shift-out and the code loads keep their clock
+numbers (tb/function_tester.sv moves only WINDOW_GAP, 250 to 140 clocks).
+The offset of a window is the mean of its up and down crossings, which
+cancels the comparator's lag: up minus down grew from 0.14-0.16 mV to
+0.26-0.28 mV, as a lag twice as fast should, and the means moved by
++0.002 to +0.008 mV. Same circuit (commit 9de55c8), tt, four samples,
+`signoff sim ... function --corner tt`: the same levels and code errors,
+offset_trimmed_mv 0.043-0.365 mV before and 0.044-0.370 mV after, and
+35.2 against 20.9 CPU-minutes.
+
 ## 2. Limits missed and their attempts
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -637,6 +652,100 @@ of 22.3 mV at ff now covers 2.9 sigma instead of 4.4, which the half-step
 search's larger step is to restore. The smaller gain at low overdrive is
 the cost of the damping: the first layout's loads rang and lifted P1 - P2 to
 three times its final value, which carried small overdrives through.
+
+### 2.7 The trim gates against a step of S, by hand
+The delay at the ff_res_high crossing (ff, 1.98 V, res and cap high) missed
+10 ns (10.76 ns at -40 C, code +63, CM 1.1 V, out falling; section 3). A
+local deck of that case (the bench's own header and extracted core, one
+transient of 300 ns) shows where the time goes:
+
+- The preamp's DC gain there is 1.2 (P1 - P2 is 11.0 and -11.5 mV at 10 mV
+  either side of the trip, operating points), but 12 ns after the step
+  P1 - P2 is only 2.8 mV, and it climbs to 10.8 mV over 300 ns.
+- The input step moves inp alone by 110 mV, and S follows it down by 55 mV
+  within 3 ns. The DAC's string, taps and mux trees float on S through the
+  replica, but they do not follow: Gr - S rises by 14.5 mV and Gt - S by
+  26 mV within 5 ns, and G1 - S and G2 - S, which reach their taps through
+  seven switches, rise by up to 17 and 9 mV at 20 to 30 ns. Each returns to
+  its DC value (843.7 and 693.6 mV, the same in every input state) over
+  about 100 ns.
+- At code +63 the shunts carry unequal currents, so a common shift of G1
+  and G2 against S is a differential current: the larger shunt on D1 gains
+  more than the one on D2, and the loss is that of several mV of input.
+  At code +0 the two shunts are equal and the shift cancels, which is why
+  the level-64 cases take 5.7 ns. At code -63, out falling, the shift
+  helps (3.7 ns), and with the resistors high the shunts' difference at
+  full scale is largest.
+
+Budget of the DAC island (string, taps, tree nodes, G1, G2), from the
+netlist: to ground, 126 tap wires of 1 fF, 124 tree nodes of 0.5 fF, the
+ends' wires (20 fF) and the mux switches' gates on the code lines (about 128
+on at ~1.5 fF and 128 off at ~0.5 fF): C_g ~ 0.46 pF. To S, the two 5/5
+capacitors at Gt and Gr (0.21 pF each) and the replica's gates (~0.1 pF):
+C_s ~ 0.52 pF. A fast step of S then leaves a share C_g / (C_g + C_s) ~ 0.47
+of it on the island, which the replica (4 units at I_R, gm ~ 30 uS) takes
+back with tau ~ (C_g + C_s) / gm ~ 33 ns; within S's 3 ns fall it has taken
+back little. The G nodes have their own 0.2 pF to S, so they follow S at
+first and then drift to their taps' error through the trees (about 100 to
+200 kOhm and 0.35 pF, 35 to 70 ns). The deck's 14.5 to 26 mV against the
+estimate's ~25 mV, and the slow return, agree with this picture.
+
+Levers: (a) more capacitance from the string's ends to S: C_s of 1.8 pF
+(two 10/10 capacitors, 0.85 pF each) cuts the share from 0.47 to 0.20, and
+tau grows to ~75 ns, beyond the delay's 10 ns, so the error within the
+delay is about 2.4 times smaller; S gains 1.3 pF on its ~1 pF, which slows
+S's own move (a larger share of a one-sided input step then lands on the
+stepped device, which helps). (b) More capacitance from G1 and G2 to S: the
+delay falls further, but the DAC's settling (DR7, 505 ns at ss against
+1000 ns) scales with the G nodes' capacitance through the trees, so a
+fourfold G capacitance would break DR7. (c) A faster replica needs more
+string current. Lever (a) is taken.
+
+The trim step at the ss_res_low crossing (0.294 mV against 0.3 mV, section
+3) is the string's: the step follows delta = I_R x R_u and, through the
+shunts' current at the code centre (63.5 delta above the replica), rises
+faster than delta. The lsb bench's steps at ss with the resistors high and
+low, 0.420 and 0.294 mV for a resistance ratio of 1.14 / 0.86 = 1.33, give
+step ~ delta^1.27. I_R raised by 7.5 % (the diode's sink 8/6 to 8.6/6, the
+copy 1:1) then lifts every step by about 9.6 %: 0.322 mV at ss_res_low,
+0.55 mV at ff_res_high, the reach at ff from 22.3 to about 24.4 mV, and the
+residual after trim (below one step) to at most about 0.42 mV at tt against
+0.5 mV. The string's span grows by 11 mV, taken from the Gt source's 0.22 V
+of Vsd at ss, CM 1.1 V. A string current that scales as 1 / R would make
+the step independent of the resistors; that needs a reference voltage, and
+is left to the redesign of the step for the half-step search.
+
+Trials (local decks: the delay case of the crossing, ff_res_high -40 C, code
++63, CM 0.9 V, out falling, extracted core; the dacsettle bench's own deck
+at ss for DR7; capacitors at Gt and Gr to S as W/L in um):
+
+| Gt | Gr | I_R | delay, ns | DR7, ns |
+|---|---|---|---|---|
+| 5/5 | 5/5 | 2.00 uA | 10.58 (CM 1.1 V) | 505 (run C) |
+| 10/10 | 10/10 | 2.00 uA | 9.08 | - |
+| 10/10 | 10/10 | 2.15 uA | 9.83 | 652 (bench) |
+| 14/14 | 14/14 | 2.15 uA | 9.53 | - |
+| 20/20 | 20/20 | 2.15 uA | 9.38 | - |
+| 10/10 | 10/10 | 2.08 uA | 9.43 | 655 |
+| 14/14 | 14/14 | 2.08 uA | - | 860 (bench) |
+| 14/14 | 5/5 | 2.08 uA | 8.98 | 868 |
+| 5/5 | 14/14 | 2.08 uA | 11.53 | 499 |
+| 10/10 | 14/14 | 2.08 uA | 9.53 | 651 |
+| 12/12 | 12/12 | 2.08 uA | 9.28 | 751 |
+| 14/14 | 10/10 | 2.08 uA | 9.13 | 865 |
+| 12/12 | 8/8 | 2.08 uA | 9.18 | 755 |
+
+With 10/10 also on G1 and G2 (2.15 uA) the case took 8.73 ns, which DR7
+cannot pay for. The capacitor at Gt does the work: G1 sits on Gt at code
++63, and Gt, fed by the string source, is held only through the string and
+the replica, so its share of the step is the largest (26 mV against 14.5 mV
+at Gr); the same capacitor sets how long Gt takes to settle after a code
+step draws the G nodes' charge, which is DR7. 12/12 at Gt and 8/8 at Gr is
+taken, with I_R at 2.08 uA (+4 %): 8.6/6 (2.15 uA) gave 0.335 mV at
+ss_res_low but cost 0.75 ns of delay at full scale, and 8.3/6 gives
+0.314 mV there (lsb bench, `signoff sim benches/crossings.toml lsb --corner
+ss_res_low`). The string's ends stop short of the floor set by the G
+lines' own drift to their taps (9.38 ns with 20/20 at both ends).
 
 ## 3. Corner crossings
 
