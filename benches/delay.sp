@@ -1,6 +1,8 @@
 delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 * For levels 64, 127 and 0 (codes +0, +63, -63) and CM 0.9 and 1.1 V, the
-* trip of inp (inn and vcm held at CM) is found by DC bisection. Two
+* trip of inp (inn and vcm held at CM) is the fixture's offset servo's, all
+* of it on inp, checked at 0.1 mV either side with the servo open, with a
+* 15-step DC bisection where the check fails (design notes 1.28). Two
 * transients then step inp alone through its 1 kOhm source with a 1 ns edge,
 * each from the operating point at its start (the state that a long hold
 * leaves):
@@ -33,29 +35,57 @@ foreach lvl 64 127 0
     alter vinn dc = $vc
     alter vcmx dc = $vc
 
-    * ---- trip of inp by bisection, +-60 mV around CM
-    let t = $vc - 0.06
-    set lo = "$&t"
-    let t = $vc + 0.06
-    set hi = "$&t"
-    set k = 0
-    while $k < 15
-      let t = ($lo + $hi)/2
-      set mid = "$&t"
-      alter vinp dc = $mid
-      op
-      let t = v(out)
-      if t > $half
-        set hi = $mid
-      else
-        set lo = $mid
-      end
-      destroy all
-      let t = $k + 1
-      set k = "$&t"
-    end
-    let t = ($lo + $hi)/2
+    * ---- trip of inp: the fixture's offset servo with its whole output
+    * on inp (inn held at CM, as the steps below hold it), then two points
+    * with the servo open, 0.1 mV either side, which must put out on
+    * opposite sides; where they do not, bisection over +-60 mV
+    alter esvp gain = 1
+    alter esvn gain = 0
+    alter vinp dc = $vc
+    alter vkserv dc = 1
+    op
+    let t = v(inp)
     set trip = "$&t"
+    destroy all
+    alter vkserv dc = 0
+    let t = $trip - 0.0001
+    alter vinp dc = t
+    op
+    let t = v(out) lt $half
+    set oklo = "$&t"
+    destroy all
+    let t = $trip + 0.0001
+    alter vinp dc = t
+    op
+    let t = v(out) gt $half
+    set okhi = "$&t"
+    destroy all
+    let t = $oklo + $okhi
+    if t < 2
+      echo dbg level $lvl cm $vc servo trip $trip failed its check, bisection
+      let t = $vc - 0.06
+      set lo = "$&t"
+      let t = $vc + 0.06
+      set hi = "$&t"
+      set k = 0
+      while $k < 15
+        let t = ($lo + $hi)/2
+        set mid = "$&t"
+        alter vinp dc = $mid
+        op
+        let t = v(out)
+        if t > $half
+          set hi = $mid
+        else
+          set lo = $mid
+        end
+        destroy all
+        let t = $k + 1
+        set k = "$&t"
+      end
+      let t = ($lo + $hi)/2
+      set trip = "$&t"
+    end
     let t = ($trip - $vc)*1000
     set offmv = "$&t"
     echo dbg level $lvl cm $vc trip_offset_mv $offmv

@@ -2,12 +2,32 @@
 # ============================================================================
 # model.py : block tables, model fit and model against transistors
 # ============================================================================
-"""The model bench, one run for each corner and mismatch sample.
+"""The model bench: at each corner one nominal run (no mismatch) and one
+run for each mismatch sample.
 
-Two ngspice decks of the whole comparator (every block from
-$SIGNOFF_NETLIST, the drawn core extracted) with the DC fixture's sources:
+The nominal run (SIGNOFF_SEED empty) simulates two ngspice decks of the
+whole comparator (every block from $SIGNOFF_NETLIST, the drawn core
+extracted) with the DC fixture's sources, mismatch switched off:
+nominal deck, CM 1.0 V:
+  the offset at sixteen levels spread over the range (fit.SPARSE_LEVELS)
+  at -40, 27 and 125 C, with the servo checked at levels 0, 63, 64 and
+  127 at each temperature; at 27 C and level 64 the delay of out after a
+  100 mV underdrive for each overdrive of OVERDRIVES_MV, both edges, each
+  edge a 61 ns transient from its own operating point with the step held
+  at 0.05 ns; the settling of G1 - G2 after full-scale code steps.
+DAC deck: the DAC and its bias alone, with S held where the whole circuit
+  puts it, G1 - G2 at every level at 27 C. Every level of the whole
+  circuit in one DC sweep took about 3 minutes, as each point falls back
+  on gmin stepping; the DAC alone takes seconds, and a cubic from G1 - G2
+  to the offset fitted at the sixteen levels reproduced such a sweep
+  within 2 uV (tt).
+model/fit.py turns the nominal tables into the corner's parameter table,
+which must lie within model/fit.py's tolerance of the committed
+model/params/CORNER.txt. The run prints delay_ns for each overdrive of
+OVERDRIVES_MV (rise, then fall), and fails when the refit moved the table.
 
-sample deck, the run's own mismatch sample, CM 1.0 V:
+A sample run (SIGNOFF_SEED set) simulates the sample deck, the run's own
+mismatch sample, CM 1.0 V:
   untrimmed offset at the code centre (mean of levels 63 and 64) at -40, 27
   and 125 C; the level found at 27 C by the logic's rule (a trial bit is
   kept while out is low); the trimmed offset at that level at -40, 27 and
@@ -15,31 +35,16 @@ sample deck, the run's own mismatch sample, CM 1.0 V:
   own step on each sign (SIDE_LEVELS, 15 steps from the code centre). Every
   servo point is checked with the servo open: out must lie below vdd/2 at
   the offset - 0.1 mV and above it at + 0.1 mV.
-nominal deck, mismatch switched off, CM 1.0 V:
-  the offset at sixteen levels spread over the range (fit.SPARSE_LEVELS)
-  at -40, 27 and 125 C, with the servo checked at levels 0, 63, 64 and
-  127 at each temperature; at 27 C and level 64 the delay of out after a
-  100 mV underdrive for each overdrive of OVERDRIVES_MV, both edges, each
-  edge a 61 ns transient from its own operating point with the step held
-  at 0.05 ns; the settling of G1 - G2 after full-scale code steps.
-DAC deck, mismatch switched off: the DAC and its bias alone, with S held
-  where the whole circuit puts it, G1 - G2 at every level at 27 C. Every
-  level of the whole circuit in one DC sweep took about 3 minutes, as
-  each point falls back on gmin stepping; the DAC alone takes seconds,
-  and a cubic from G1 - G2 to the offset fitted at the sixteen levels
-  reproduced such a sweep within 2 uV (tt).
-
-model/fit.py turns the nominal tables into the corner's parameter table,
-which must lie within model/fit.py's tolerance of the committed
-model/params/CORNER.txt. The model (model/docslice_model.sv, in Icarus)
-then takes the sample's untrimmed offsets, its level and its own step on
-each sign as a ratio to the nominal circuit's (step_scales), with the step's
-temperature dependence from the table, and predicts the trimmed offset at
-the three temperatures.
-Prints offset_error_mv = model - transistors for each temperature, then
-delay_ns for each overdrive of OVERDRIVES_MV (rise, then fall), and dbg
-lines. Exits non-zero when a simulation, a servo check, the fit or
-the model fails.
+The model (model/docslice_model.sv, in Icarus) with the committed table,
+which the nominal run holds to the circuit, then takes the sample's
+untrimmed offsets, its level and its own step on each sign as a ratio to
+the table's nominal transfer (step_scales), with the step's temperature
+dependence from the table, and predicts the trimmed offset at the three
+temperatures. The run prints offset_error_mv = model - transistors for each
+temperature.
+Every run prints dbg lines, and exits non-zero when a simulation, a servo
+check, the fit or the model fails. The nominal deck once ran in every
+sample's run as well, three times at each corner (design notes 1.28).
 """
 import os
 import re
@@ -352,24 +357,9 @@ def run_model(folder, params, sample, level, scales=(1.0, 1.0)):
     return found
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-
-    # ---- sample
-    text = run_ngspice(folder, "sample", sample_deck(header, netlist))
-    points, level, misses = parse_points(text)
-    if misses or level is None:
-        raise RuntimeError("sample deck: %s servo checks failed, level %s" % (misses, level))
-    untrimmed = {t: (points[("untrimmed", t, 63)] + points[("untrimmed", t, 64)]) / 2
-                 for t in TEMPS}
-    trimmed = {t: points[("trimmed", t, level)] for t in TEMPS}
-
-    # ---- nominal
+def nominal_run(folder, header, netlist, corner):
+    """The nominal run: the nominal and DAC decks, the fit, the delay
+    figures, and the refit against the committed table."""
     text = run_ngspice(folder, "nominal", nominal_deck(header, netlist))
     _, _, misses = parse_points(text)
     if misses:
@@ -401,23 +391,11 @@ def main():
     fit.write_table(params, table)
     for line in fit.describe(table, transfer):
         print("dbg " + line)
-    # ---- model against transistors
-    scales = step_scales(points, transfer[27])
-    print("dbg sample's step over the nominal one: %.4f (codes -0 to -15), %.4f (+0 to +15)"
-          % scales)
-    model = run_model(folder, params, untrimmed, level, scales)
-    print("dbg level %d untrimmed %s trimmed %s model %s" % (
-        level, " ".join("%.4f" % untrimmed[t] for t in TEMPS),
-        " ".join("%.4f" % trimmed[t] for t in TEMPS), " ".join("%.4f" % model[t] for t in TEMPS)))
-    for temp in TEMPS:
-        print("offset_error_mv = %.6f" % (model[temp] - trimmed[temp]))
     for vod in OVERDRIVES_MV:
         print("dbg delay at %d mV: rise, fall" % vod)
         print("delay_ns = %.6f" % delays[vod][0])
         print("delay_ns = %.6f" % delays[vod][1])
-
-    # ---- the committed table
-    committed = os.path.join(ROOT, "model", "params", "%s.txt" % corner)
+    committed = committed_table(corner)
     moved = fit.compare(fit.read_table(committed), table)
     for line in moved:
         print("dbg table moved: " + line)
@@ -425,6 +403,51 @@ def main():
         print("model table %s moved beyond tolerance; `make model-params` rewrites it" % committed)
         return 1
     return 0
+
+
+def sample_run(folder, header, netlist, corner):
+    """A mismatch sample's run: the sample deck, then the model with the
+    committed table against the transistors."""
+    text = run_ngspice(folder, "sample", sample_deck(header, netlist))
+    points, level, misses = parse_points(text)
+    if misses or level is None:
+        raise RuntimeError("sample deck: %s servo checks failed, level %s" % (misses, level))
+    untrimmed = {t: (points[("untrimmed", t, 63)] + points[("untrimmed", t, 64)]) / 2
+                 for t in TEMPS}
+    trimmed = {t: points[("trimmed", t, level)] for t in TEMPS}
+    committed = committed_table(corner)
+    table = fit.read_table(committed)
+    scales = step_scales(points, nominal_transfer27(table))
+    print("dbg sample's step over the nominal one: %.4f (codes -0 to -15), %.4f (+0 to +15)"
+          % scales)
+    model = run_model(folder, committed, untrimmed, level, scales)
+    print("dbg level %d untrimmed %s trimmed %s model %s" % (
+        level, " ".join("%.4f" % untrimmed[t] for t in TEMPS),
+        " ".join("%.4f" % trimmed[t] for t in TEMPS), " ".join("%.4f" % model[t] for t in TEMPS)))
+    for temp in TEMPS:
+        print("offset_error_mv = %.6f" % (model[temp] - trimmed[temp]))
+    return 0
+
+
+def committed_table(corner):
+    return os.path.join(ROOT, "model", "params", "%s.txt" % corner)
+
+
+def nominal_transfer27(table):
+    """The nominal offset at every level at 27 C, from a parameter table."""
+    return [fit.nominal_offset_mv(table, level, 27) for level in range(fit.LEVELS)]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    if os.environ.get("SIGNOFF_SEED", "") == "":
+        return nominal_run(folder, header, netlist, corner)
+    return sample_run(folder, header, netlist, corner)
 
 
 if __name__ == "__main__":

@@ -31,7 +31,6 @@ CENTRE_LOW, CENTRE_HIGH = 63, 64          # levels of code -0 and +0
 TEMPS_C = (-40, 27, 125)
 OVERDRIVES_MV = (2, 5, 10, 20, 50)
 DRIFT_SAMPLES = 10
-DELAY_SAMPLES = 3
 MODEL_SAMPLES = 3
 DRIFT_LIMIT_MV = 2.0
 MODEL_LIMIT_MV = 0.3
@@ -136,19 +135,13 @@ def gather(table):
     trim = take(table, "trim_transfer", "mV", list(CORNERS), LEVELS)
     room = take(table, "offset_room", "mV", samples(DRIFT_SAMPLES), 1)
     ends = take(table, "drift", "mV", samples(DRIFT_SAMPLES), 2)
-    delay = take(table, "delay_overdrive", "ns", samples(DELAY_SAMPLES), 2 * len(OVERDRIVES_MV))
+    # one nominal delay curve a corner, from the model bench's nominal run
+    delay = take(table, "delay_overdrive", "ns", list(CORNERS), 2 * len(OVERDRIVES_MV))
     model = take(table, "model_agreement", "mV", samples(MODEL_SAMPLES), len(TEMPS_C))
-    # ---- one nominal delay curve a corner
-    for corner in CORNERS:
-        first = "%s sample 1" % corner
-        for n in range(2, DELAY_SAMPLES + 1):
-            where = "%s sample %d" % (corner, n)
-            if delay[where] != delay[first]:
-                raise Unfit("row delay_overdrive at %s differs from %s; the nominal curve should repeat" % (where, first))
     return {
         "trim": {corner: trim_curve(trim[corner]) for corner in CORNERS},
         "drift": drift_lines(room, ends),
-        "delay": {corner: delay_curves(delay["%s sample 1" % corner]) for corner in CORNERS},
+        "delay": {corner: delay_curves(delay[corner]) for corner in CORNERS},
         "model": model,
     }
 

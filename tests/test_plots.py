@@ -130,12 +130,14 @@ class Script(unittest.TestCase):
             return lines[:index] + ["model_agreement,ss sample 2,nan,mV,configured"] + lines[index + 1:]
         self.fails_edited(spoil, "is not finite")
 
-    def test_delay_samples_differ(self):
-        def spoil(lines):
-            index = [i for i, line in enumerate(lines) if line.startswith("delay_overdrive,ff sample 3,")][4]
-            return lines[:index] + ["delay_overdrive,ff sample 3,9.9999,ns,configured"] + lines[index + 1:]
-        self.fails_edited(spoil, "delay_overdrive at ff sample 3 differs from ff sample 1")
+    def test_delay_missing_corner(self):
+        self.fails_edited(lambda lines: [line for line in lines if not line.startswith("delay_overdrive,ff,")],
+                          "delay_overdrive has no values at ff")
 
+    def test_delay_per_sample_is_unexpected(self):
+        # the delay curve comes from the nominal run; a sample's copy is not read
+        self.fails_edited(lambda lines: lines + ["delay_overdrive,ff sample 3,9.9999,ns,configured"],
+                          "row delay_overdrive has values at unexpected ff sample 3")
 
 if __name__ == "__main__":
     unittest.main()

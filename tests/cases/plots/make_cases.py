@@ -68,8 +68,7 @@ def good_rows():
         for vod in OVERDRIVES_MV:
             scale = (50 / vod) ** 0.45
             values += ["%.4f" % (rise50 * scale), "%.4f" % (fall50 * scale)]
-        for n in range(1, 4):
-            rows += [("delay_overdrive", "%s sample %d" % (corner, n), value, "ns", "configured") for value in values]
+        rows += [("delay_overdrive", corner, value, "ns", "configured") for value in values]
     for c, corner in enumerate(CORNERS):
         for n in range(1, 4):
             where = "%s sample %d" % (corner, n)

@@ -305,7 +305,7 @@ and at that corner the offset's shift over those 13 mV exceeded 0.1 mV. The
 bench is back to its bisection. A servo that moves inp alone would serve;
 it, and the trim bench's 256 servo checks, are the levers left.
 
-### 1.28 CI time: the function bench's windows
+### 1.28 CI time: the function bench's windows, servo trips, one nominal model run
 The function bench was the largest share of a sign-off (64 of about 225
 CPU-minutes): each of its eight runs simulated 90 us, of which 75 us were
 the three trip windows, each with two 8 us ramps of 4 mV (0.5 mV/us). The
@@ -319,6 +319,44 @@ cancels the comparator's lag: up minus down grew from 0.14-0.16 mV to
 `signoff sim ... function --corner tt`: the same levels and code errors,
 offset_trimmed_mv 0.043-0.365 mV before and 0.044-0.370 mV after, and
 35.2 against 20.9 CPU-minutes.
+
+That alone did not bring CI within 30 minutes on this machine: the
+clean-clone `.ci/run` of commit 2c92ad5 (run D) took 39.1 minutes, 33.7 for
+the benches and 4.7 for the planted faults, with each run slower by about
+half when all eight cores are busy. The runs' own times (from their folders,
+all cores busy): function 63, model 52, delay 38, trim 32, startup 18,
+drift 16, core 15, lsb 8 and cm 7 run-minutes. Three more changes:
+
+- Delay bench: each case's trip is the fixture's offset servo with all of
+  its output on inp (esvp at 1, esvn at 0), inn held at CM as the steps hold
+  it, then two operating points with the servo open at 0.1 mV either side;
+  the 15-step bisection stays as the fallback where the check fails. The
+  servo once split its output evenly on inp and inn (commit 6315c6f) and
+  so moved the common mode by half the offset, and its check failed at ss
+  125 C, code -63, CM 1.1 V. On commit 2c92ad5's circuit at tt, ss and ff,
+  both ends: every check passed and every delay is within 0.007 ns of the
+  bisection's (`signoff sim ... delay --corner tt,ss,ff`, 24.2 CPU-minutes
+  for the nine runs).
+- lsb bench: the same, with the servo split evenly, which is what its
+  bisection of the differential input did: three operating points a level
+  and temperature in place of eighteen. Steps and DR5 ratios within 0.00001
+  mV and 0.002 % of the bisection's at tt, ss and ff; the three runs took
+  41 s against about 3 minutes. The planted string fault runs this bench at
+  every corner after the rows, so it shortens the fault phase as well.
+- Model bench: the nominal deck (48 servo points, ten delay transients, the
+  DAC's settling) ran in each sample's run, three times at each corner. It
+  now runs once a corner, in a nominal run that fits the table, prints the
+  delay figures and fails when the refit moved the committed table; each
+  sample's run compares the model with the committed table, which that
+  nominal run holds to the circuit, against its transistors. The delay row
+  (delay_overdrive, a stretch row for the datasheet) is now the nominal
+  run's, and doc/plots.py reads it there. On commit 2c92ad5's circuit the
+  figures are the same to the printed digit, 12 runs in 27.4 CPU-minutes.
+
+One attempt failed: the trim bench's 256 check points as 128 two-point DC
+sweeps of inp (so that the second point would start from the first) were
+no faster, since most second points, which cross the trip, fell back on
+gmin stepping as well; the bench keeps its operating points.
 
 ## 2. Limits missed and their attempts
 
