@@ -1,12 +1,14 @@
 cm bench: offset shift over the common-mode range at full-scale code
 * DC. At levels 127 and 0 (codes +63 and -63) the offset (the differential
-* input at which out changes) is found by bisection at CM 0.9, 1.0 and
-* 1.1 V, with vinp, vinn and vcm moved together. The shift of a code is
+* input at which out changes) is found by the fixture's offset servo,
+* checked 0.1 mV either side with the servo open (a 17-step bisection where
+* the check fails, design notes 1.28), at CM 0.9, 1.0 and 1.1 V, with vinp,
+* vinn and vcm moved together. The shift of a code is
 * the largest of its three offsets less the smallest.
 * Figures: shift_mv (2 values, +63 then -63).
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
-.save v(out) v(vdd)
+.save v(out) v(vdd) v(inp) v(inn)
 .control
 op
 let t = v(vdd)/2
@@ -19,29 +21,62 @@ foreach lvl 127 0
   foreach vc 0.9 1.0 1.1
     alter vcmx dc = $vc
 
-    * ---- bisection of the differential input, +-60 mV
-    set lo = -0.06
-    set hi = 0.06
-    set k = 0
-    while $k < 17
-      let t = ($lo + $hi)/2
-      set mid = "$&t"
-      let t = $vc + $mid/2
-      alter vinp dc = t
-      let t = $vc - $mid/2
-      alter vinn dc = t
-      op
-      let t = v(out)
-      if t > $half
-        set hi = $mid
-      else
-        set lo = $mid
+    * ---- the fixture's offset servo (its output split evenly on inp and
+    * inn, as the bisection below splits it), then two points with the
+    * servo open, 0.1 mV either side, which must put out on opposite
+    * sides; where they do not, bisection of the differential input
+    alter vinp dc = $vc
+    alter vinn dc = $vc
+    alter vkserv dc = 1
+    op
+    let t = v(inp) - v(inn)
+    set trip = "$&t"
+    destroy all
+    alter vkserv dc = 0
+    let t = $vc + ($trip - 0.0001)/2
+    alter vinp dc = t
+    let t = $vc - ($trip - 0.0001)/2
+    alter vinn dc = t
+    op
+    let t = v(out) lt $half
+    set oklo = "$&t"
+    destroy all
+    let t = $vc + ($trip + 0.0001)/2
+    alter vinp dc = t
+    let t = $vc - ($trip + 0.0001)/2
+    alter vinn dc = t
+    op
+    let t = v(out) gt $half
+    set okhi = "$&t"
+    destroy all
+    let t = $oklo + $okhi
+    if t < 2
+      echo dbg servo trip $trip at level $lvl cm $vc failed its check, bisection
+      set lo = -0.06
+      set hi = 0.06
+      set k = 0
+      while $k < 17
+        let t = ($lo + $hi)/2
+        set mid = "$&t"
+        let t = $vc + $mid/2
+        alter vinp dc = t
+        let t = $vc - $mid/2
+        alter vinn dc = t
+        op
+        let t = v(out)
+        if t > $half
+          set hi = $mid
+        else
+          set lo = $mid
+        end
+        destroy all
+        let t = $k + 1
+        set k = "$&t"
       end
-      destroy all
-      let t = $k + 1
-      set k = "$&t"
+      let t = ($lo + $hi)/2
+      set trip = "$&t"
     end
-    let t = ($lo + $hi)/2*1000
+    let t = $trip*1000
     set off = "$&t"
     echo dbg level $lvl cm $vc offset_mv $off
     set offs = ( $offs $off )

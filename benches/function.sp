@@ -88,7 +88,9 @@ aread  [s6 s5 s4 s3 s2 s1 s0 p2 p1 p0] [r6 r5 r4 r3 r2 r1 r0 q2 q1 q0] dbr
 + v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(q2) v(q1) v(q0)
 
 .control
-tran 10n 58u 0 20n
+* steps of at most 40 ns (20 ns moved no offset by more than 0.003 mV, design
+* notes 1.28); the clock's edges and out's edges set their own
+tran 10n 58u 0 40n
 
 * ---------------------------------------------------------------- levels
 let vh = v(vdd)[0]/2

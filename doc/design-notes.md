@@ -353,6 +353,16 @@ drift 16, core 15, lsb 8 and cm 7 run-minutes. Three more changes:
   run's, and doc/plots.py reads it there. On commit 2c92ad5's circuit the
   figures are the same to the printed digit, 12 runs in 27.4 CPU-minutes.
 
+- Function bench: the transient's largest step from 20 to 40 ns. The
+  clock's edges, every 50 ns, and out's edges set their own steps, and the
+  ramps are straight lines: on commit 5692383's circuit, at tt, ss and ff
+  (four samples each), every window's offset moved by 0.003 mV or less
+  (0.0022 mV at most, tt sample 2), the codes and code errors were the
+  same, and a run took 5.7 CPU-minutes with all cores busy against 7.9.
+- cm bench: the servo and its check, as in the lsb bench: the six shifts
+  within 0.001 mV of the bisection's, 40 s against about 2.5 minutes for
+  the three runs.
+
 One attempt failed: the trim bench's 256 check points as 128 two-point DC
 sweeps of inp (so that the second point would start from the first) were
 no faster, since most second points, which cross the trip, fell back on
