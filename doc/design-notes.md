@@ -325,7 +325,7 @@ clean-clone `.ci/run` of commit 2c92ad5 (run D) took 39.1 minutes, 33.7 for
 the benches and 4.7 for the planted faults, with each run slower by about
 half when all eight cores are busy. The runs' own times (from their folders,
 all cores busy): function 63, model 52, delay 38, trim 32, startup 18,
-drift 16, core 15, lsb 8 and cm 7 run-minutes. Three more changes:
+drift 16, core 15, lsb 8 and cm 7 run-minutes. More changes followed:
 
 - Delay bench: each case's trip is the fixture's offset servo with all of
   its output on inp (esvp at 1, esvn at 0), inn held at CM as the steps hold
