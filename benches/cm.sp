@@ -10,6 +10,8 @@ cm bench: offset shift over the common-mode range at full-scale code
 .include $ROOT/benches/dc_fixture.inc
 .save v(out) v(vdd) v(inp) v(inn)
 .control
+* operating points go straight to gmin stepping (design notes 1.28)
+option noopiter
 op
 let t = v(vdd)/2
 set half = "$&t"

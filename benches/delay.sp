@@ -21,6 +21,8 @@ delay bench: propagation delay with 10 mV overdrive after 100 mV underdrive
 .include $ROOT/benches/dc_fixture.inc
 .save v(out) v(inp) v(vdd)
 .control
+* operating points go straight to gmin stepping (design notes 1.28)
+option noopiter
 op
 let t = v(vdd)
 set vd = "$&t"

@@ -14,6 +14,10 @@ drift bench: trim at 27 C by the SAR's rule, offset at -40 and 125 C
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control
+* operating points go straight to gmin stepping: the direct Newton start
+* never converged on the whole circuit, and skipping it took a quarter
+* off each point (design notes 1.28)
+option noopiter
 option temp = 27
 op
 let vd = v(vdd)

@@ -7,7 +7,7 @@ function bench: trim search by the logic in d_cosim, then trip points at c-1, c,
 *   0.5-17 us    test = 1, drivers released: the sources sit 20 mV apart
 *                through 1 MOhm, so only a shorting test switch trims right
 *   1.0-15.0 us  search, 7 decisions of 20 clocks; 15.0-15.7 us shift-out
-*   W = 20, 34, 48 us, window k at level i_sar - 1 + k (loaded at W - 2.3 us):
+*   W = 18.5, 30.5, 42.5 us, window k at level i_sar - 1 + k (loaded at W - 1.3 us):
 *                vd = -span until W + 0.5 us, up to +span at W + 4.5 us, held,
 *                down to -span from W + 5 to W + 9 us (1 mV/us; at 0.5 mV/us
 *                over 8 us the offsets were within 0.01 mV, design notes 1.28)
@@ -37,13 +37,13 @@ rclk   clks   clk    50
 * ---------------------------------------------------------------- input drivers
 * 1 kOhm while drvoff = 0, released to 1 MOhm while drvoff = 1
 vinp   inps   0      pwl(0 {cm+10m} 15.5u {cm+10m} 15.6u {cm-span/2}
-+ 20.5u {cm-span/2} 24.5u {cm+span/2} 25u {cm+span/2} 29u {cm-span/2}
-+ 34.5u {cm-span/2} 38.5u {cm+span/2} 39u {cm+span/2} 43u {cm-span/2}
-+ 48.5u {cm-span/2} 52.5u {cm+span/2} 53u {cm+span/2} 57u {cm-span/2})
++ 19u {cm-span/2} 23u {cm+span/2} 23.5u {cm+span/2} 27.5u {cm-span/2}
++ 31u {cm-span/2} 35u {cm+span/2} 35.5u {cm+span/2} 39.5u {cm-span/2}
++ 43u {cm-span/2} 47u {cm+span/2} 47.5u {cm+span/2} 51.5u {cm-span/2})
 vinn   inns   0      pwl(0 {cm-10m} 15.5u {cm-10m} 15.6u {cm+span/2}
-+ 20.5u {cm+span/2} 24.5u {cm-span/2} 25u {cm-span/2} 29u {cm+span/2}
-+ 34.5u {cm+span/2} 38.5u {cm-span/2} 39u {cm-span/2} 43u {cm+span/2}
-+ 48.5u {cm+span/2} 52.5u {cm-span/2} 53u {cm-span/2} 57u {cm+span/2})
++ 19u {cm+span/2} 23u {cm-span/2} 23.5u {cm-span/2} 27.5u {cm+span/2}
++ 31u {cm+span/2} 35u {cm-span/2} 35.5u {cm-span/2} 39.5u {cm+span/2}
++ 43u {cm+span/2} 47u {cm-span/2} 47.5u {cm-span/2} 51.5u {cm+span/2})
 * the switch is on while its control, -v(drvoff), is above -vdd/2
 sdrvp  inps   inp    0 drvoff swdrv
 sdrvn  inns   inn    0 drvoff swdrv
@@ -90,7 +90,7 @@ aread  [s6 s5 s4 s3 s2 s1 s0 p2 p1 p0] [r6 r5 r4 r3 r2 r1 r0 q2 q1 q0] dbr
 .control
 * steps of at most 40 ns (20 ns moved no offset by more than 0.003 mV, design
 * notes 1.28); the clock's edges and out's edges set their own
-tran 10n 58u 0 40n
+tran 10n 52u 0 40n
 
 * ---------------------------------------------------------------- levels
 let vh = v(vdd)[0]/2
@@ -129,7 +129,7 @@ let lvw = vector(3)
 let clipped = 0
 set k = 0
 while $k < 3
-  let t = 20e-6 + 14e-6*$k
+  let t = 18.5e-6 + 12e-6*$k
   set w = "$&t"
   let t = $c - 1 + $k
   let t = (t lt 0)*0 + (t gt 127)*127 + (t ge 0)*(t le 127)*t

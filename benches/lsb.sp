@@ -20,6 +20,8 @@ lsb bench: trim step at -40, 27 and 125 C
 .save v(out) v(vdd) v(vcms) v(inp) v(inn)
 
 .control
+* operating points go straight to gmin stepping (design notes 1.28)
+option noopiter
 op
 let t = v(vdd)
 set vd = "$&t"

@@ -115,8 +115,9 @@ def servo_point(tag):
 
 
 def control_start():
+    # operating points go straight to gmin stepping (design notes 1.28)
     return [".save v(inp) v(inn) v(out) v(vdd)", ".control",
-            "option temp = 27", "op",
+            "option noopiter", "option temp = 27", "op",
             "let t = v(vdd)/2", "set vh = \"$&t\"",
             "let t = v(inp)", "set cmv = \"$&t\"",
             "destroy all", "let nbad = 0"]

@@ -16,6 +16,10 @@ trim bench: offset at each of the 128 levels of the trim code
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control
+* operating points go straight to gmin stepping: the direct Newton start
+* never converged on the whole circuit, and skipping it took a quarter
+* off each point (design notes 1.28)
+option noopiter
 alter vkserv dc = 1
 dc vlvl 0 127 1
 set dcplot = "$curplot"

@@ -9,8 +9,8 @@ module function_tester #(
   parameter int RESET_END  = 5,           // rst_n and test rise for this clock
   parameter int START      = 10,          // start high for this clock and the next
   parameter int TEST_END   = 170,         // test falls for this clock
-  parameter int WINDOW     = 200,         // first clock of window 0's ramps
-  parameter int WINDOW_GAP = 140          // clocks from one window to the next
+  parameter int WINDOW     = 185,         // first clock of window 0's ramps
+  parameter int WINDOW_GAP = 120          // clocks from one window to the next
 ) (
   input  logic       clk,
   input  logic       sdo,
@@ -85,10 +85,11 @@ module function_tester #(
 
     // ---------------------------------------------------------------- code loads
     // Window k loads level i_sar - 1 + k through sdi, then a start with
-    // test = 0 moves it to the DAC 23 clocks before the ramps begin.
+    // test = 0 moves it to the DAC 13 clocks before the
+    // ramps begin, against a settling of at most 0.76 us (DR7).
     for (int k = 0; k < 3; k++) begin
       first = WINDOW + WINDOW_GAP * k;
-      if (clock == first - 40) begin
+      if (clock == first - 25) begin
         level = int'(level_of(sar_code)) - 1 + k;
         if (level < 0)
           level = 0;
@@ -97,9 +98,9 @@ module function_tester #(
         load  = sm(7'(level));
         phase <= 3'(3 + k);
       end
-      if (clock >= first - 30 && clock <= first - 24)
-        sdi <= load[6 - (clock - (first - 30))];
-      if (clock == first - 23 || clock == first - 22)
+      if (clock >= first - 20 && clock <= first - 14)
+        sdi <= load[6 - (clock - (first - 20))];
+      if (clock == first - 13 || clock == first - 12)
         start <= 1'b1;
     end
   end

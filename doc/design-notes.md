@@ -363,6 +363,20 @@ drift 16, core 15, lsb 8 and cm 7 run-minutes. More changes followed:
   within 0.001 mV of the bisection's, 40 s against about 2.5 minutes for
   the three runs.
 
+- The windows' code loads 25 clocks ahead of the ramps rather than 40
+  (the DAC then has 1.7 us to settle against at most 0.76 us, DR7), window
+  0 at 18.5 us and the windows 12 us apart: the transient ends at 52 us.
+  At tt and ss (eight samples) every offset within 0.0006 mV of the 58 us
+  timing, 5.1 CPU-minutes a run against 5.7.
+- Operating points go straight to gmin stepping (`option noopiter`) in the
+  trim, drift, delay, lsb and cm benches and the model bench's decks: the
+  direct Newton start never converged on the whole circuit. Sixteen check
+  points at ss took 15.3 s against 20.9 s and a 16-level servo sweep 13.2 s
+  against 16.4 s, with the same results; the drift bench's 91 figures at
+  tt, ss and ff and the trim bench's 768 are within 0.00005 mV of run E's
+  (commit f60672b). Fewer gmin steps (`gminsteps=3`) were slower by ten
+  times and put out on the wrong side at one point: not used.
+
 One attempt failed: the trim bench's 256 check points as 128 two-point DC
 sweeps of inp (so that the second point would start from the first) were
 no faster, since most second points, which cross the trip, fell back on
