@@ -76,8 +76,11 @@ rows still open are listed with their figures in ``signoff/pending``.
      - DAC mux does not settle within a decision at ss -40 C, CM 0.9 V
      - high
      - PMOS switches with n-wells on the top tap, 20 clocks (2 us) a
-       decision
-     - dacsettle bench (own row dr7_dac_settle, <= 1000 ns at ss)
+       decision; the string's top tied to S by a 12/12 capacitor (against
+       the delay at full-scale codes) lengthens the settling to 755 ns, and
+       leaves 6 ns at a 20 MHz tester clock (design notes, 2.7)
+     - dacsettle bench (own row dr7_dac_settle, <= 1000 ns at ss); logic
+       bench (decisions taken before the model has settled)
      - met
    * - R2.1
      - code +-63, one input stepped: S falls 75 mV and the shunt gates lag
@@ -214,11 +217,15 @@ rows still open are listed with their figures in ``signoff/pending``.
        7.71 ns called the worst
      - medium
      - the locked delay rows run every corner at -40 and 125 C; the corner
-       crossings add ss 125 C 1.62 V with resistors high and low
+       crossings add ss 125 C 1.62 V with resistors high and low; the
+       DAC's string tied to S by capacitors at its ends, so that a fast move
+       of S does not leave the trim gates behind at full-scale codes, and
+       the string current raised 4 % for the step with the resistors low
+       (design notes, 2.7)
      - delay bench (locked rows delay, delay_stretch); ``make crossings``
        (design notes, section 3)
-     - met at every corner; stretch (5 ns) missed; the ff crossing with the
-       resistors high misses (10.76 ns, ``signoff/pending``)
+     - met at every corner and crossing (9.60 ns at ff_res_high, 125 C);
+       stretch (5 ns) missed
    * - R5.6
      - the supply bench's guard read a stale measurement for the second
        sign; the shunt cell's met3 coupled D1 to S with 9.6 fF and D2 with

@@ -9,7 +9,7 @@ are referred to the tail through a replica at the bottom of the DAC's
 resistor string, so they sit well above threshold at every code and the trim
 step stays within a few per cent from -40 to 125 C. The preamp's diode
 loops are damped (about 5 % overshoot) and the second stage's output is
-clamped short of its rails, so the comparator decides within 9.2 ns after
+clamped short of its rails, so the comparator decides within 9.0 ns after
 a 100 mV underdrive at every corner and temperature. SystemVerilog logic,
 clocked by the tester, runs the successive-approximation search of the code
 and shifts it in and out. The core (preamp, shunt pair and feedback mirror)
@@ -88,37 +88,37 @@ The table gives each row of the specification's locked limits with its worst
 figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low), over -40 and 125 C at every corner for
 the delay rows, and over the mismatch samples that the row names. Every
-figure comes from `signoff run signoff/docslice.toml` on commit 2eb1a62
-(run C, also named by the datasheet). The preamp and the shunt cell are
+figure comes from the clean-clone `.ci/run` of commit 9395d40 (run F, also
+named by the datasheet), which ran `signoff run` on both configurations.
+The preamp and the shunt cell are
 simulated from their extracted layout (capacitance) in every bench, and the
 other blocks from their schematics; signoff marks such mixed runs "on the
 schematic" in its table, and its notes list the blocks that had no layout.
-Model figures come from the real-number model with the tables that run C's
-model bench checks. A clean-clone `.ci/run` of commit 35295f9, whose cells,
-benches, layout and model are those of run C, took 30.8 minutes on eight
-cores (over the 30-minute aim, design notes 1.27), ended SIGNOFF PASS for
-both configurations with 216 tests passed, and gave a values.csv equal to
-run C's. No row of the two sign-off configurations is open;
-`signoff/pending` lists the two rows that miss at a corner crossing outside
-CI (below).
+Model figures come from the real-number model with the tables that run F's
+model bench checks. Run F took 25.6 minutes on eight cores (empty HOME,
+CI=true), ended SIGNOFF PASS for both configurations and gave 217 tests
+passed, 0 failed; the benches' time was cut by running the model's nominal
+deck once a corner, taking trips from the offset servo, and shorter function
+windows (design notes 1.28). No row of the two sign-off configurations is
+open, and `signoff/pending` holds no row.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| SAR code within one step of the optimum, tt, 4 samples | <= 1 LSB | 1 | tt sample 2 | extracted core | met |
-| the same at every corner, 2 samples | <= 1 LSB | 1 | tt sample 2 | extracted core | met |
+| SAR code within one step of the optimum, tt, 4 samples | <= 1 LSB | 1 | tt sample 3 | extracted core | met |
+| the same at every corner, 2 samples | <= 1 LSB | 1 | ss sample 2, ff samples 1 and 2 | extracted core | met |
 | wrong decisions and shifted-out code, every corner | 0 | 0 | all | extracted core | met |
-| offset after trim, 27 C, tt, 4 samples | +-0.5 mV | 0.365 mV | tt sample 2 | extracted core | met |
-| untrimmed offset sigma, 10 samples (reported) | none | 7.71 mV | tt | extracted core | reported |
-| trim reach up / down | >= 20 mV | 22.26 / 22.28 mV | ff | extracted core | met |
+| offset after trim, 27 C, tt, 4 samples | +-0.5 mV | 0.309 mV | tt sample 3 | extracted core | met |
+| untrimmed offset sigma, 10 samples (reported) | none | 7.77 mV | tt | extracted core | reported |
+| trim reach up / down | >= 20 mV | 23.81 / 23.83 mV | ff | extracted core | met |
 | steps of the wrong sign | 0 | 0 | all | extracted core | met |
-| trim step | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | extracted core | met |
-| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.539 mV | ff sample 2 | extracted core | met (stretch 1 mV met) |
-| offset shift, CM 0.9 to 1.1 V, full scale | <= 1.5 mV | 1.04 mV | ss | extracted core | met |
-| delay, 10 mV overdrive after 100 mV, every corner at -40 and 125 C | <= 10 ns | 9.20 ns | ff 125 C | extracted core | met (stretch 5 ns missed) |
-| supply current, full-scale code, tt (largest of +-50 mV and the trip) | <= 220 uA | 161.4 uA | tt | extracted core | met |
-| tail-feedback loop gain, peak | <= -6 dB | -24.6 dB | ff | extracted core | met |
+| trim step | 0.3 to 0.9 mV | 0.374 to 0.477 mV | ff, ss | extracted core | met |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.555 mV | ff sample 1 | extracted core | met (stretch 1 mV met) |
+| offset shift, CM 0.9 to 1.1 V, full scale | <= 1.5 mV | 1.15 mV | ss | extracted core | met |
+| delay, 10 mV overdrive after 100 mV, every corner at -40 and 125 C | <= 10 ns | 8.98 ns | ff 125 C | extracted core | met (stretch 5 ns missed) |
+| supply current, full-scale code, tt (largest of +-50 mV and the trip) | <= 220 uA | 163.2 uA | tt | extracted core | met |
+| tail-feedback loop gain, peak | <= -6 dB | -28.1 dB | ff | extracted core | met |
 | start-up failures, fast and slow supply ramps, test mode | 0 | 0 | all | extracted core | met |
-| model minus transistors, trimmed offset, -40, 27, 125 C, 3 samples | +-0.3 mV | 0.120 mV | ss sample 1 | model, extracted core | met |
+| model minus transistors, trimmed offset, -40, 27, 125 C, 3 samples | +-0.3 mV | 0.157 mV | ss sample 1 | model, extracted core | met |
 | outputs unknown after reset (Icarus) | 0 | 0 | | RTL | met |
 | tester-mode bench around the model, failures | 0 | 0 | | RTL, model | met |
 | worst setup slack, slow and fast, 5 % derate | >= 0 | 35.30 ns | slow | routed logic | met |
@@ -130,46 +130,52 @@ at each corner and temperature end, in ns:
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| tt, 1.8 V | 8.31 | 8.86 |
-| ss, 1.62 V, res and cap high | 8.72 | 8.82 |
-| ff, 1.98 V, res and cap low | 8.32 | 9.20 |
+| tt, 1.8 V | 8.35 | 8.82 |
+| ss, 1.62 V, res and cap high | 8.88 | 8.91 |
+| ff, 1.98 V, res and cap low | 8.12 | 8.98 |
 
 The stretch delay of 5 ns is missed at every corner: the fastest case is
-4.29 ns and the slowest 9.20 ns (ff, 125 C), and the attempts are in the
+4.21 ns and the slowest 8.98 ns (ff, 125 C), and the attempts are in the
 design notes, section 2.4.
 
-The project's own rows, from the design review (run C; the sat bench's
+The project's own rows, from the design review (run F; the sat bench's
 cells are schematic, the others use the extracted core):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | DR1 residual input difference in test mode | <= 0.2 mV | 0.0095 mV | ff | met |
-| R3.4 closed-loop overshoot of D1, D2 and F (core bench) | <= 10 % | 5.19 % | ss | met |
+| R3.4 closed-loop overshoot of D1, D2 and F (core bench) | <= 10 % | 5.07 % | ss | met |
 | DR2 extra output transitions per step | 0 | 0 | all | met |
-| DR5 trim step at -40 and 125 C against 27 C | +-5 % | +2.35 % | ff | met |
-| DR6 stage-2 gain | >= 400 | 862 | ff | met |
-| DR7 DAC settling at ss, CM 0.9 V | <= 1000 ns | 505 ns | ss | met |
-| R3.2 feedback current against the shunt cell's current | +-3 % | +1.73 % | ff | met |
-| R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.108 V | ss | met |
-| mean trim step at 27 C (lsb bench, the planted string fault's row) | 0.3 to 0.9 mV | 0.348 mV | ff | met |
+| DR5 trim step at -40 and 125 C against 27 C | +-5 % | +2.56 % | ff | met |
+| DR6 stage-2 gain | >= 400 | 858 | ff | met |
+| DR7 DAC settling at ss, CM 0.9 V | <= 1000 ns | 755 ns | ss | met |
+| R3.2 feedback current against the shunt cell's current | +-3 % | +1.68 % | ff | met |
+| R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.106 V | ss | met |
+| mean trim step at 27 C (lsb bench, the planted string fault's row) | 0.3 to 0.9 mV | 0.372 mV | ff | met |
 
 The core alone (`signoff run signoff/docslice_core.toml` on the same commit,
 extracted) ends SIGNOFF PASS: zero DRC errors in KLayout's and Magic's
 rules, LVS match for both cells, capacitance extracted (preamp 3114 um^2,
-shunt 1152 um^2), and core_loop_overshoot met with 5.19 % at ss (limit
+shunt 1152 um^2), and core_loop_overshoot met with 5.07 % at ss (limit
 10 %). The loads' loop is damped by 0.13 pF MOS capacitors from each D to
 vss and a light follower output P, and its step response at ss settles
 with one peak of 3.8 % at 2.5 ns (datasheet, figure 5). The two clamps on
 stage 2's output keep its cascodes out of triode, which is what keeps the
-damped comparator within the delay row (design notes, 2.4 to 2.6).
+damped comparator within the delay row (design notes, 2.4 to 2.6). The
+DAC's string is tied to S by a 12/12 MOS capacitor at its top and an 8/8 at
+its bottom, so that a fast move of S, which a one-sided input step makes,
+does not leave the trim gates behind: at full-scale codes that lag was a
+differential shunt current and cost up to 2 ns (design notes, 2.7). It
+lengthened the DAC's settling (DR7, 755 ns at ss) and leaves the tester's
+20 MHz clock little margin (datasheet, section 8).
 
 The corner crossings outside CI (slow and cold, fast and hot at 1.62 and
 1.98 V, slow and hot at 1.62 V with resistors high and low, resistors
-against transistors) are recorded in the design notes, section 3. Two rows
-miss there and stand in `signoff/pending`: the delay at ff with the
-resistors and capacitors high (10.76 ns at -40 C, 10.17 ns at 125 C), and
-the lsb bench's mean step at ss with them low (0.294 mV against 0.3 mV),
-which the first layout's circuit missed the same way.
+against transistors) are recorded in the design notes, section 3 (`make
+crossings` on commit 9395d40). Every row holds at every crossing; the
+closest are the delay at ff with the resistors and capacitors high
+(9.60 ns at 125 C), DR5 there (+4.5 %) and the lsb bench's mean step at ss
+with them low (0.314 mV against 0.3 mV).
 
 ## 3. Use
 
@@ -213,12 +219,14 @@ untrimmed offset at the code centre less the trim, a step with its own
 quadratic temperature coefficient times the level plus the step's deviation
 from a straight line, scaled on each sign by the sample's own step, and the delay as t0 + q / overdrive after a 100 mV
 underdrive, with one table a corner. The model bench (`benches/model.py`)
-simulates the nominal circuit at sixteen levels at -40, 27 and 125 C, the
-DAC alone at every level, five overdrives and the DAC's settling, fits the
-table (`model/fit.py`), fails when the fit has moved the committed table
-beyond `model/fit.py`'s tolerance, and compares the model's trimmed offset
-with the transistors' for each mismatch sample, whose own step it takes
-from the sample's offset 15 levels on each side of the code centre. The tester-mode bench
+has a nominal run at each corner, which simulates the nominal circuit at
+sixteen levels at -40, 27 and 125 C, the DAC alone at every level, five
+overdrives and the DAC's settling, fits the table (`model/fit.py`) and fails
+when the fit has moved the committed table beyond `model/fit.py`'s
+tolerance; each mismatch sample's run then compares the model's trimmed
+offset, with the committed table, against the transistors', taking the
+sample's own step from its offset 15 levels on each side of the code
+centre. The tester-mode bench
 (`tb/logic_tester.sv`, `tb/logic_bench.sv`) runs the logic against the
 model at each corner's committed table. `flow/` runs the logic through
 OpenROAD-flow-scripts on sky130hd at the slow (ss, -40 C, 1.60 V) and fast
@@ -236,7 +244,7 @@ the damping capacitors' plates on P1 and P2 instead of vss in the layout
 ## 5. Documents
 
 The datasheet is `doc/datasheet.md`; its plots are generated by
-`doc/plots.py` from run C's values and the model's tables, and the loads'
+`doc/plots.py` from run F's values and the model's tables, and the loads'
 step response by `doc/step_plot.py` from the core bench's waveform of the
 drawn core (`make step-plot`). `doc/design-notes.md` keeps each design
 failure met and each attempt at a missed limit; `doc/design_review.rst` is

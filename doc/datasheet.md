@@ -12,7 +12,7 @@ trimming never starves the input pair, and the shunt gates are referred to
 the tail through a replica at the string's bottom tap, so they sit well above
 threshold at every code and the trim step moves only a few per cent from -40
 to 125 C. Ten mismatch samples a corner at tt, ss and ff, trimmed at 27 C
-with codes from -33 to +18, stayed within 0.54 mV from -40 to 125 C (run C,
+with codes from -35 to +19, stayed within 0.56 mV from -40 to 125 C (run F,
 section 5.3); larger codes and other supplies are not covered by that run. The trim
 logic, clocked by the tester, runs a successive-approximation search of the
 code with the inputs shorted to the common mode, and shifts the code in and
@@ -21,13 +21,14 @@ out.
 ## 1. Figures and their runs
 
 Every figure names where it comes from. Transistor figures come from
-`signoff run signoff/docslice.toml` on commit 2eb1a62 (run C), with the
+`signoff run signoff/docslice.toml` in the clean-clone `.ci/run` of commit
+9395d40 (run F), with the
 preamp and the shunt cell simulated from their extracted layout
 (capacitance) and the other blocks from their schematics. signoff marks
 such mixed runs "on the schematic" in its table. Figures of the drawn core
-alone come from `signoff run signoff/docslice_core.toml` on the same commit.
+alone come from `signoff run signoff/docslice_core.toml` in the same run.
 Model figures come from the real-number model `model/docslice_model.sv` with
-the tables `model/params/CORNER.txt`, which the model bench of run C refits
+the tables `model/params/CORNER.txt`, which the model bench of run F refits
 and checks. The three sign-off corners are:
 
 | corner | process | supply | temperature | resistors and capacitors |
@@ -41,9 +42,8 @@ Benches that need other temperatures sweep them inside one run (trim at
 crossings (slow and cold, fast and hot at 1.62 and 1.98 V, slow and hot at
 1.62 V with resistors high and low, resistors against transistors) are run
 outside CI by `make crossings` and recorded in the design notes, section 3.
-Two rows miss there: the delay at ff with the resistors and capacitors high
-(10.76 ns at -40 C) and the lsb bench's mean step at ss with them low
-(0.294 mV against 0.3 mV).
+Every row holds there (commit 9395d40); the slowest delay is 9.60 ns at ff,
+125 C, 1.98 V with the resistors and capacitors high.
 
 ## 2. Ports
 
@@ -97,44 +97,48 @@ from.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 2 | run C, extracted core |
-| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | tt sample 2 | run C, extracted core |
-| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run C, extracted core |
-| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.365 mV | tt sample 2 | run C, extracted core |
-| trim reach up and down from the code centre | >= 20 mV | 22.26 / 22.28 mV | ff | run C, extracted core |
-| steps of the wrong sign | 0 | 0 | all | run C, extracted core |
-| each of the 127 steps | 0.3 to 0.9 mV | 0.350 to 0.441 mV | ff, ss | run C, extracted core |
-| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.539 mV | ff sample 2 | run C, extracted core |
-| stretch: the same within 1 mV | +-1 mV | 0.539 mV | ff sample 2 | run C, extracted core |
-| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.04 mV | ss | run C, extracted core |
-| delay, 10 mV overdrive after 100 mV underdrive, every corner at -40 and 125 C | <= 10 ns | 9.20 ns | ff, 125 C | run C, extracted core |
-| stretch: the same within 5 ns | <= 5 ns | 9.20 ns (missed) | ff, 125 C | run C, extracted core |
-| supply current, full-scale code, 1.8 V, 27 C (largest of +-50 mV and the trip) | <= 220 uA | 161.4 uA | tt | run C, extracted core |
-| tail-feedback loop gain, peak over frequency | <= -6 dB | -24.6 dB | ff | run C, extracted core |
-| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run C, extracted core |
-| closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 5.19 % | ss | run C, core alone, extracted |
-| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | 0.120 mV | ss sample 1 | run C, model and extracted core |
-| outputs unknown after reset | 0 | 0 | | run C, RTL in Icarus |
-| failures of the tester-mode bench around the model | 0 | 0 | | run C, RTL and model in Icarus |
-| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run C, routed logic |
-| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run C, routed logic |
-| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run C, routed logic |
+| SAR code against the transistor-level optimum, tt, 4 samples | <= 1 LSB | 1 LSB | tt sample 3 | run F, extracted core |
+| the same at every corner, 2 samples | <= 1 LSB | 1 LSB | ss sample 2, ff samples 1 and 2 | run F, extracted core |
+| wrong decisions and shifted-out codes, every corner | 0 | 0 | all | run F, extracted core |
+| offset after trim at 27 C, tt, 4 samples | +-0.5 mV | 0.309 mV | tt sample 3 | run F, extracted core |
+| trim reach up and down from the code centre | >= 20 mV | 23.81 / 23.83 mV | ff | run F, extracted core |
+| steps of the wrong sign | 0 | 0 | all | run F, extracted core |
+| each of the 127 steps | 0.3 to 0.9 mV | 0.374 to 0.477 mV | ff, ss | run F, extracted core |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.555 mV | ff sample 1 | run F, extracted core |
+| stretch: the same within 1 mV | +-1 mV | 0.555 mV | ff sample 1 | run F, extracted core |
+| offset shift over CM 0.9 to 1.1 V, full-scale code | <= 1.5 mV | 1.15 mV | ss | run F, extracted core |
+| delay, 10 mV overdrive after 100 mV underdrive, every corner at -40 and 125 C | <= 10 ns | 8.98 ns | ff, 125 C | run F, extracted core |
+| stretch: the same within 5 ns | <= 5 ns | 8.98 ns (missed) | ff, 125 C | run F, extracted core |
+| supply current, full-scale code, 1.8 V, 27 C (largest of +-50 mV and the trip) | <= 220 uA | 163.2 uA | tt | run F, extracted core |
+| tail-feedback loop gain, peak over frequency | <= -6 dB | -28.1 dB | ff | run F, extracted core |
+| start-up failures, supply ramps of 1 and 100 us, test mode | 0 | 0 | all | run F, extracted core |
+| closed-loop overshoot of the core's loops (docslice_core) | <= 10 % | 5.07 % | ss | run F, core alone, extracted |
+| model against transistors, trimmed offset at -40, 27, 125 C, 3 samples | +-0.3 mV | 0.157 mV | ss sample 1 | run F, model and extracted core |
+| outputs unknown after reset | 0 | 0 | | run F, RTL in Icarus |
+| failures of the tester-mode bench around the model | 0 | 0 | | run F, RTL and model in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 35.30 ns | slow | run F, routed logic |
+| worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.155 ns | fast | run F, routed logic |
+| routing, antenna and DRC violations of the routed logic | 0 | 0 | | run F, routed logic |
 
 Every row of the specification is met. The loads' loops are damped by
 0.13 pF MOS capacitors from each preamp drain to vss and by a light follower
 output (loads and stage-2 copies of half the gate area, short follower
-sinks); the core bench's worst overshoot is 5.19 % at ss (section 6.2). The
+sinks); the core bench's worst overshoot is 5.07 % at ss (section 6.2). The
 delay after the underdrive is held within the row by two clamps that keep
 stage 2's output short of its rails, so that its cascodes never enter
 triode; the slowest case is code +63, CM 0.9 V, out falling, at ff and
-125 C. The attempts behind this circuit are in the design notes, section
-2.4.
+125 C. The DAC's string is tied to S by MOS capacitors at its ends (12/12
+at the top, 8/8 at the bottom): a one-sided input step moves S by half of
+it within 3 ns, and with the first, smaller capacitors the string and the
+trim gates lagged S by up to 26 mV, which at full-scale codes is a
+differential shunt current that cost up to 2 ns of delay. The attempts
+behind this circuit are in the design notes, sections 2.4 and 2.7.
 
-The design review's own rows (`doc/design_review.rst`) are met in run C:
+The design review's own rows (`doc/design_review.rst`) are met in run F:
 residual input difference in test mode 0.0095 mV (limit 0.2 mV), trim step
-at -40 and 125 C within +2.35 % of 27 C (limit +-5 %), stage-2 gain 862
-(at least 400), DAC settling 505 ns at ss (at most 1000 ns), feedback
-current within +1.73 % of the shunt cell's (+-3 %), and at least 0.108 V of
+at -40 and 125 C within +2.56 % of 27 C (limit +-5 %), stage-2 gain 858
+(at least 400), DAC settling 755 ns at ss (at most 1000 ns), feedback
+current within +1.68 % of the shunt cell's (+-3 %), and at least 0.106 V of
 Vds - Vdsat on every biased device (0.1 V).
 
 ## 5. Offset and trim
@@ -142,10 +146,10 @@ Vds - Vdsat on every biased device (0.1 V).
 ### 5.1 Untrimmed offset
 
 The untrimmed offset, with the DAC at its code centre, has a sigma of
-7.71 mV over ten mismatch samples at tt (run C, extracted core), against
+7.77 mV over ten mismatch samples at tt (run F, extracted core), against
 5.10 mV before the loads and stage 2's copies were given half their gate
-area to damp the loads' loop. The trim reach of 22.3 mV at its narrowest
-corner covers 2.9 sigma, so about one part in 250 would not trim to
+area to damp the loads' loop. The trim reach of 23.8 mV at its narrowest
+corner covers 3.1 sigma, so about one part in 500 would not trim to
 within a step; the reach is to grow with the half-step search.
 
 ### 5.2 Trim transfer
@@ -153,7 +157,7 @@ within a step; the reach is to grow with the half-step search.
 The trim moves the offset down as the level index rises (level 64 is code
 +0, level 63 code -0). Figure 1 shows the offset at each level from the
 code centre, and each step, at every corner at the corner's own temperature
-(run C's trim bench, extracted core).
+(run F's trim bench, extracted core).
 
 ![Trim transfer and step](plot_trim.png)
 
@@ -162,14 +166,15 @@ code centre, and each step, at every corner at the corner's own temperature
 The full code was swept against temperature with the model (`make
 linearity`, -40 to 125 C in 5 C steps, every corner). Every step lies in
 the specification's 0.3 to 0.9 mV at every temperature and corner, the
-transfer is monotonic, and the reach is at least 22.0 mV each way; no case
-failed. The table gives the extremes over temperature.
+transfer is monotonic, and the reach is at least 23.6 mV each way; no case
+failed. The table gives the extremes over temperature (tables of commit
+9395d40).
 
 | corner | smallest step | largest step | INL, end-point line | least reach up / down |
 |---|---|---|---|---|
-| tt | 0.386 mV | 0.400 mV | 0.14 LSB | 24.7 / 24.7 mV |
-| ss | 0.417 mV | 0.435 mV | 0.17 LSB | 26.7 / 26.7 mV |
-| ff | 0.345 mV | 0.359 mV | 0.12 LSB | 22.0 / 22.1 mV |
+| tt | 0.413 mV | 0.430 mV | 0.17 LSB | 26.4 / 26.4 mV |
+| ss | 0.446 mV | 0.467 mV | 0.21 LSB | 28.6 / 28.6 mV |
+| ff | 0.369 mV | 0.385 mV | 0.15 LSB | 23.6 / 23.6 mV |
 
 These are model figures of the nominal circuit; the transistor figures of
 the same rows, at each corner's own temperature, are in section 4.
@@ -178,8 +183,8 @@ the same rows, at each corner's own temperature, are in section 4.
 
 Each mismatch sample is trimmed at 27 C by the search's own rule, which
 leaves the offset in [0, one step), and is then measured at -40 and 125 C
-without a new trim. Figure 2 shows the ten samples at each corner (run C,
-extracted core). The worst offset at the ends is 0.539 mV (ff sample 2),
+without a new trim. Figure 2 shows the ten samples at each corner (run F,
+extracted core). The worst offset at the ends is 0.555 mV (ff sample 1),
 within the 1 mV stretch row.
 
 ![Trimmed offset against temperature](plot_drift.png)
@@ -192,13 +197,15 @@ by doc/plots.py).*
 The model predicts a sample's trimmed offset from its untrimmed offset at
 the code centre at -40, 27 and 125 C, the code that the search found and the
 sample's own step on each sign (measured 15 levels either side of the code
-centre at 27 C), with the step's temperature dependence from the nominal
-tables of the same corner. Figure 3 shows the model minus the transistors
-for three samples a corner (run C). The worst difference is 0.120 mV
-(ss sample 1). Without the sample's own step the first run of this circuit
+centre at 27 C), with the committed table of the same corner for the
+nominal transfer and the step's temperature dependence; the model bench's
+nominal run refits that table from the circuit and fails when it has
+moved. Figure 3 shows the model minus the transistors for three samples a
+corner (run F). The worst difference is 0.157 mV (ss sample 1, at -40 C).
+Without the sample's own step the first damped circuit
 gave 0.304 mV for ss sample 1 (code -30), whose step lies 1.4 % below the
 nominal one (design notes, 1.26); the comparison covers the codes that the
-three samples need, from -37 to -4 (all negative), and no forced large code.
+three samples need, from -35 to -4 (all negative), and no forced large code.
 
 ![Model minus transistors](plot_model.png)
 
@@ -211,25 +218,25 @@ three samples need, from -37 to -4 (all negative), and no forced large code.
 
 Figure 4 gives the delay from the input crossing the trip to out crossing
 half the supply, after a 100 mV underdrive, for overdrives of 2 to 50 mV
-(nominal circuit, 27 C, code +0, CM 1.0 V, run C's model bench, extracted
-core). The delay falls from 12.5 to 17.8 ns at 2 mV to 3.4 to 4.5 ns at
+(nominal circuit, 27 C, code +0, CM 1.0 V, run F's model bench, extracted
+core). The delay falls from 12.0 to 17.5 ns at 2 mV to 3.3 to 4.7 ns at
 50 mV; out rising is the slower edge below 20 mV. The damped loads no
 longer peak, so a small overdrive takes longer than in the first layout
 (5.9 to 8.3 ns at 2 mV), whose loads rang. The model's t_d = t0 + q /
-overdrive, fitted to these points, follows them within 0.61 ns at tt,
-0.70 ns at ss and 0.64 ns at ff; the model is slower at 2 and 50 mV and
+overdrive, fitted to these points, follows them within 0.58 ns at tt,
+0.67 ns at ss and 0.61 ns at ff; the model is slower at 2 and 50 mV and
 faster at 5 and 10 mV.
 
 The locked delay row (10 mV overdrive, every corner at -40 and 125 C, codes
-+0 and +-63, CM 0.9 and 1.1 V) is met with 9.20 ns at ff and 125 C (run C,
++0 and +-63, CM 0.9 and 1.1 V) is met with 8.98 ns at ff and 125 C (run F,
 extracted core). Its slowest case is code +63 with out falling; the table
 gives the worst case at each corner and temperature end, in ns.
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| tt, 1.8 V | 8.31 | 8.86 |
-| ss, 1.62 V, res and cap high | 8.72 | 8.82 |
-| ff, 1.98 V, res and cap low | 8.32 | 9.20 |
+| tt, 1.8 V | 8.35 | 8.82 |
+| ss, 1.62 V, res and cap high | 8.88 | 8.91 |
+| ff, 1.98 V, res and cap low | 8.12 | 8.98 |
 
 The stretch row (5 ns) is missed at every corner and temperature end.
 
@@ -244,10 +251,10 @@ Each load is a PMOS diode whose connection runs through an NMOS follower,
 so the loop through the drain D and the follower's output P has two poles.
 Figure 5 gives its closed-loop step on the drawn core at ss: 0.4 uA stepped
 into D1 with every loop closed and the inputs at the trip. D1 rises to
-3.8 % above its final value at 2.5 ns and then settles, with a second
-extremum of +0.16 % at 9.7 ns (run C, `signoff run
+3.8 % above its final value at 2.5 ns and then settles, with later
+extrema of +0.18 % at 9.7 ns and -0.40 % at 22.5 ns (run F, `signoff run
 signoff/docslice_core.toml`, extracted). The worst of the core bench over
-D1, D2 and the sense node F, the three codes and both directions is 5.19 %,
+D1, D2 and the sense node F, the three codes and both directions is 5.07 %,
 at ss.
 
 ![Step response of a load's loop](plot_step.png)
@@ -257,20 +264,23 @@ doc/step_plot.py).*
 
 ## 7. Supply current
 
-The comparator draws at most 161.4 uA at 1.8 V, 27 C, tt, with the code at
-full scale (run C). The supply bench takes the largest of three states: the
+The comparator draws at most 163.2 uA at 1.8 V, 27 C, tt, with the code at
+full scale (run F). The supply bench takes the largest of three states: the
 input 50 mV above the trip, 50 mV below it, and ramped slowly across it.
 The largest is 50 mV above the trip, where o1 sits on its low clamp and the
 clamp carries stage 2's imbalance; at the trip the comparator draws
-143.4 uA. The margin to the 220 uA limit is 27 %.
+141.3 uA. The margin to the 220 uA limit is 26 %.
 
 ## 8. Trim logic
 
 The search runs on the level index, keeps a trial bit while out is low, and
 waits 20 clocks a decision, so comp is sampled 18 clocks after the code
 changes. The model's worst settling time for a decision (DAC settling plus
-the delay at half a step of overdrive) is 613.4 ns at ss, against 900 ns at
-20 MHz. The tester-mode bench (`make logic-bench`) runs the logic against
+the delay at half a step of overdrive) is 893.6 ns at ss, against 900 ns at
+20 MHz and 1800 ns at 10 MHz: at 20 MHz only 6 ns are left, since the
+capacitor that ties the string's top to S (section 4) lengthened the DAC's
+settling from 484 to 774 ns at ss (the model's table), and a tester that
+wants margin clocks the search at 10 MHz or less. The tester-mode bench (`make logic-bench`) runs the logic against
 the model at each corner's table over 300 seeded cases a corner, with
 temperatures from -40 to 125 C, a quarter of them at 20 MHz, and counts
 every final code more than one step from the model's optimum, every
@@ -278,12 +288,12 @@ shift-out, load, reset, test-falling and start-held case that misbehaves,
 and every decision with at least half a step of overdrive taken before the
 model's out had settled. Decisions closer to the trip are counted but not
 failed, since either outcome leaves the code within one step of the optimum.
-Run C gave no failure.
+Run F gave no failure.
 
 The logic goes through the kit's stock OpenROAD flow (`make flow-bench`, on
 sky130hd): 256 cells on a 76 x 76 um die, timed and repaired at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty in one session at a
-50 ns clock with a 5 % derate. Run C gave 35.30 ns of setup slack and
+50 ns clock with a 5 % derate. Run F gave 35.30 ns of setup slack and
 0.155 ns of hold slack, with no routing, antenna or DRC violation.
 
 ## 9. Layout of the core
@@ -315,8 +325,8 @@ compares it with docslice.
 | quantity | floating-gate OTA, Table II case 3 | docslice |
 |---|---|---|
 | trim element | two floating gates, continuous | 7-bit resistor-string DAC on two shunt gates |
-| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.042 to 0.420 mV over 30 samples (run C) |
-| offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.539 mV at -40 and 125 C |
+| offset left at 27 C | 0 (continuous trim) | [0, one step): 0.009 to 0.388 mV over 30 samples (run F) |
+| offset at the temperature ends | 0.23 mV at -40 C, 0.45 mV at 150 C | at most 0.555 mV at -40 and 125 C |
 | samples and corners | one 15 mV offset, typical | 30 mismatch samples over tt, ss and ff |
 | tail and feedback current | 10 uA tail, 18 uA feedback | 24 uA pair, shunt current returned by the mirror |
 

@@ -809,6 +809,44 @@ ss_res_low but cost 0.75 ns of delay at full scale, and 8.3/6 gives
 ss_res_low`). The string's ends stop short of the floor set by the G
 lines' own drift to their taps (9.38 ns with 20/20 at both ends).
 
+The cost is the DAC's settling: DR7 rose from 505 to 755 ns at ss (limit
+1000 ns), and the model's settling at each corner's table (CM 1.0 V, 27 C)
+from 390-484 to 619-774 ns. The tester-mode bench, which counts a decision
+taken before the model's out has settled as a failure, still passes at
+20 MHz, but its worst decision at ss now settles in 893.6 ns of the 900 ns
+between a code change and the sample (run E, below); at 10 MHz the margin
+is 906 ns. The datasheet keeps 20 MHz as the tester clock's limit and says
+how little is left there; a faster Gt (a second replica at the top of the
+string, or less capacitance once the step no longer grows with the
+resistors) is the next revision's lever.
+
+### 2.8 The trim gates tied to S, in the sign-off runs
+Run F, the clean-clone `.ci/run` of commit 9395d40 (both configurations
+SIGNOFF PASS, 25.6 minutes, 217 tests passed), against run C (commit
+2eb1a62); the circuit differs in the DAC alone (section 2.7):
+
+| figure | run C | run F |
+|---|---|---|
+| delay, worst of every corner at -40 and 125 C | 9.20 ns (ff 125 C) | 8.98 ns (ff 125 C) |
+| trim step, every corner | 0.350 to 0.441 mV | 0.374 to 0.477 mV |
+| trim reach, narrowest corner | 22.26 mV (ff) | 23.81 mV (ff) |
+| DR7 DAC settling at ss | 505 ns | 755 ns |
+| DR5 step at -40 and 125 C | +2.35 % | +2.56 % |
+| offset shift over CM at full scale | 1.04 mV | 1.15 mV |
+| offset after trim, tt, 4 samples | 0.365 mV | 0.309 mV |
+| drift, 10 samples a corner | 0.539 mV | 0.555 mV |
+| supply current, tt, largest state | 161.4 uA | 163.2 uA |
+| saturation margin | 0.108 V | 0.106 V |
+| model minus transistors | 0.120 mV | 0.157 mV |
+| core_loop_overshoot, drawn core | 5.19 % | 5.07 % |
+
+Runs D (commit 2c92ad5, 39.1 minutes) and E (commit f60672b, 30.5
+minutes) were clean-clone runs of the same circuit on the way to run F's
+benches (1.28); run E's figures equal run F's to the printed digit. The
+larger step moved the CM shift and the model's worst comparison up
+(0.157 mV for ss sample 1 at -40 C, against 0.3 mV). The DAC's settling
+is the cost of the capacitor at Gt (2.7).
+
 ## 3. Corner crossings
 
 `make crossings` runs each block's shortest bench at the crossings that the
@@ -821,51 +859,45 @@ the transistors (ss_res_low: ss -40 C 1.62 V with res and cap low;
 ff_res_high: ff 125 C 1.98 V with res and cap high). The delay rows run every
 crossing at -40 and 125 C, as at the sign-off corners, so their figures at
 ss_hot_res_high and ss_hot_res_low are those of ss and ss_res_low. The run
-below is on commit 2eb1a62 (the damped signal path), the core extracted
-from its layout and the other blocks on the schematic, nominal devices; it
-took 29 minutes on eight cores. Worst figure of each row at each crossing:
+below is on commit 9395d40 (the trim gates tied to S, section 2.7), the
+core extracted from its layout and the other blocks on the schematic,
+nominal devices; it took 24 minutes on eight cores. Worst figure of each
+row at each crossing:
 
 | row | limit | ss | ff_hot_low | ff | ss_res_low | ff_res_high | ss_hot_res_high | ss_hot_res_low |
 |---|---|---|---|---|---|---|---|---|
-| testsw, dr1_test_short | <= 0.2 mV | 0.009 | 0.016 | 0.010 | 0.009 | 0.009 | 0.014 | 0.014 |
-| sat, sat_margin | >= 0.1 V | 0.108 | 0.120 | 0.125 | 0.105 | 0.118 | 0.108 | 0.105 |
-| fbratio, fb_return | +-3 % | -1.37 | +1.18 | +1.73 | -1.31 | +1.57 | -1.37 | -1.31 |
-| core, core_overshoot | <= 10 % | 5.19 | 1.45 | 1.20 | 4.60 | 1.51 | 2.21 | 1.91 |
-| tailfb, loop gain | <= -6 dB | -24.7 | -24.9 | -24.6 | -26.0 | -23.7 | -24.7 | -25.7 |
-| stage2, gain | >= 400 | 1056 | 585 | 862 | 1105 | 844 | 522 | 526 |
-| dacsettle | <= 1000 ns | 505 | 396 | 396 | 451 | 488 | 496 | 404 |
-| lsb, dr5_lsb_tempco | +-5 % | +1.9 | +1.5 | +2.4 | +2.7 | +4.1 | +1.9 | +2.7 |
-| lsb, lsb_step | 0.3 to 0.9 mV | 0.420 | 0.331 | 0.348 | 0.294 | 0.503 | 0.420 | 0.294 |
-| cm, cm_shift | <= 1.5 mV | 1.04 | 0.64 | 0.45 | 0.65 | 0.68 | 0.93 | 0.56 |
-| delay, -40 C | <= 10 ns | 8.72 | 7.53 | 8.31 | 7.91 | 10.76 | 8.72 | 7.91 |
-| delay, 125 C | <= 10 ns | 8.82 | 8.12 | 9.20 | 8.46 | 10.17 | 8.82 | 8.46 |
+| testsw, dr1_test_short | <= 0.2 mV | 0.009 | 0.016 | 0.009 | 0.009 | 0.009 | 0.014 | 0.014 |
+| sat, sat_margin | >= 0.1 V | 0.106 | 0.119 | 0.124 | 0.106 | 0.116 | 0.106 | 0.106 |
+| fbratio, fb_return | +-3 % | -1.39 | +1.13 | +1.68 | -1.32 | +1.52 | -1.39 | -1.32 |
+| core, core_overshoot | <= 10 % | 5.07 | 1.49 | 1.26 | 4.49 | 1.58 | 2.21 | 1.91 |
+| tailfb, loop gain | <= -6 dB | -28.6 | -28.3 | -28.1 | -29.6 | -27.2 | -28.2 | -29.0 |
+| stage2, gain | >= 400 | 1042 | 583 | 858 | 1093 | 839 | 521 | 525 |
+| dacsettle | <= 1000 ns | 755 | 627 | 628 | 610 | 789 | 789 | 630 |
+| lsb, dr5_lsb_tempco | +-5 % | +1.8 | +1.5 | +2.6 | +2.7 | +4.5 | +1.8 | +2.7 |
+| lsb, lsb_step | 0.3 to 0.9 mV | 0.450 | 0.354 | 0.372 | 0.314 | 0.538 | 0.450 | 0.314 |
+| cm, cm_shift | <= 1.5 mV | 1.15 | 0.71 | 0.49 | 0.71 | 0.74 | 1.05 | 0.62 |
+| delay, -40 C | <= 10 ns | 8.88 | 7.59 | 8.12 | 8.15 | 9.24 | 8.88 | 8.15 |
+| delay, 125 C | <= 10 ns | 8.91 | 8.11 | 8.98 | 8.55 | 9.60 | 8.91 | 8.55 |
 | delay, extra transitions | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Two rows miss at a crossing, and both are listed in `signoff/pending`:
+Every row holds at every crossing. The two misses of the run on commit
+2eb1a62 (the damped signal path) are mended:
 
-- The delay at ff_res_high, 10.76 ns at -40 C and 10.17 ns at 125 C
-  (10.39 and 10.76 ns at -40 C for CM 0.9 and 1.1 V), code +63 with out
-  falling; the same cases at ff give 8.27 and 8.32 ns. With the resistors
-  high the string gives the shunts a larger full-scale difference, so during
-  the 100 mV underdrive the far load carries little more than its shunt's
-  current, and its D node and stage 2's copy recover from further away. On
-  the schematic (local deck, ff -40 C 1.98 V) the case gives 8.75 ns with
-  the resistors high and 6.91 ns with them low, with P1 - P2 crossing zero
-  at the same time in both, so the extra time lies in stage 2. The first
-  layout gave 8.00 ns there at 125 C (run B's circuit), so the damped path
-  costs 2.2 ns at this crossing against 1.5 ns at ff. Not mended in this
-  revision: a floor on the far load's current during the underdrive, or a
-  string whose full-scale difference does not grow with the resistors, are
-  the levers.
-- The mean trim step of the lsb bench at ss_res_low, 0.294 mV against the
-  0.3 mV of its own row (the trim bench's locked step row is not run at the
-  crossings). The first layout's circuit gives the same figure there
-  (0.2939 mV, commit 39afeb1, `signoff sim benches/crossings.toml lsb
-  --corner ss_res_low`): the step is the string's, which this revision did
-  not touch, and the row was added after the last crossings run. With the
-  resistors 14 % low the string's current and the step fall with them; the
-  half-step search, which is to enlarge the step for reach, is where it will
-  be mended.
+- The delay at ff_res_high was 10.76 ns at -40 C and 10.17 ns at 125 C,
+  code +63 with out falling; it is now 9.24 and 9.60 ns (CM 0.9 V). The
+  cause was not the far load's current during the underdrive, as that run's
+  note guessed, but the DAC's string lagging S after the input step (2.7):
+  with the resistors high the shunts' difference at full scale is largest,
+  and so is the differential current that the lag makes.
+- The lsb bench's mean step at ss_res_low was 0.294 mV; it is now
+  0.314 mV, with the string current 4 % higher (2.7). The same step is
+  0.538 mV at ff_res_high, and DR5 there is +4.5 % against +-5 %: the step
+  still grows with the resistors (as delta^1.27), which the half-step
+  search's redesign of the step is to remove.
+
+The closest rows to their limits at a crossing are DR5 at ff_res_high
+(+4.5 %), the delay at ff_res_high 125 C (9.60 ns) and the saturation
+margin (0.106 V, ss and the slow crossings).
 
 The start-up bench was not run at the crossings; it runs at the three
 sign-off corners in CI. Before this revision, on the first layout's circuit
