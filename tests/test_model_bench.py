@@ -112,6 +112,48 @@ class StepScales(unittest.TestCase):
             bench.step_scales(self.points(0.4, 0.4), nominal)
 
 
+class NominalTransfer(unittest.TestCase):
+    """The sample runs take the nominal transfer from the committed table."""
+
+    def table(self, step=0.4, room=0.25):
+        return {"step_mv": step, "step_tc1": 0.0, "step_tc2": 0.0,
+                "nominal_cold_mv": room + 0.1, "nominal_room_mv": room,
+                "nominal_hot_mv": room - 0.2,
+                "deviation": [0.001 * ((i % 5) - 2) for i in range(128)]}
+
+    def test_known(self):
+        t = bench.nominal_transfer27(self.table())
+        self.assertEqual(len(t), 128)
+        # room offset less the step from the centre less the deviation
+        self.assertAlmostEqual(t[64], 0.25 - 0.4 * 0.5 - 0.001 * 2, places=12)
+        self.assertAlmostEqual(t[0], 0.25 + 0.4 * 63.5 - 0.001 * -2, places=12)
+        self.assertAlmostEqual(t[127], 0.25 - 0.4 * 63.5 - 0.001 * 0, places=12)
+
+    def test_step_scales_against_the_table(self):
+        # a sample with the table's own step on both sides gives 1.0 and 1.0
+        t = bench.nominal_transfer27(self.table())
+        points = {("untrimmed", 27, 63): t[63] + 3.0, ("untrimmed", 27, 64): t[64] + 3.0,
+                  ("side", 27, 48): t[48] + 3.0, ("side", 27, 79): t[79] + 3.0}
+        neg, pos = bench.step_scales(points, t)
+        self.assertAlmostEqual(neg, 1.0, places=12)
+        self.assertAlmostEqual(pos, 1.0, places=12)
+
+    def test_half_step_table_doubles_the_scale(self):
+        t = bench.nominal_transfer27(self.table(step=0.2))
+        full = bench.nominal_transfer27(self.table(step=0.4))
+        points = {("untrimmed", 27, 63): full[63], ("untrimmed", 27, 64): full[64],
+                  ("side", 27, 48): full[48], ("side", 27, 79): full[79]}
+        with self.assertRaises(ValueError):
+            # twice the table's step lies outside SCALE_RANGE
+            bench.step_scales(points, t)
+
+    def test_committed_tables_fall_with_the_level(self):
+        for corner in ("tt", "ss", "ff"):
+            table = bench.fit.read_table(bench.committed_table(corner))
+            t = bench.nominal_transfer27(table)
+            self.assertTrue(all(t[i] > t[i + 1] for i in range(127)), corner)
+
+
 class Sparse(unittest.TestCase):
 
     def test_known(self):

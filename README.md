@@ -158,8 +158,9 @@ extracted) ends SIGNOFF PASS: zero DRC errors in KLayout's and Magic's
 rules, LVS match for both cells, capacitance extracted (preamp 3114 um^2,
 shunt 1152 um^2), and core_loop_overshoot met with 5.07 % at ss (limit
 10 %). The loads' loop is damped by 0.13 pF MOS capacitors from each D to
-vss and a light follower output P, and its step response at ss settles
-with one peak of 3.8 % at 2.5 ns (datasheet, figure 5). The two clamps on
+vss and a light follower output P, and its step response at ss peaks at
+3.8 % at 2.5 ns, with later extrema of +0.18 % and -0.40 % (datasheet,
+figure 5). The two clamps on
 stage 2's output keep its cascodes out of triode, which is what keeps the
 damped comparator within the delay row (design notes, 2.4 to 2.6). The
 DAC's string is tied to S by a 12/12 MOS capacitor at its top and an 8/8 at

@@ -352,7 +352,6 @@ drift 16, core 15, lsb 8 and cm 7 run-minutes. More changes followed:
   (delay_overdrive, a stretch row for the datasheet) is now the nominal
   run's, and doc/plots.py reads it there. On commit 2c92ad5's circuit the
   figures are the same to the printed digit, 12 runs in 27.4 CPU-minutes.
-
 - Function bench: the transient's largest step from 20 to 40 ns. The
   clock's edges, every 50 ns, and out's edges set their own steps, and the
   ramps are straight lines: on commit 5692383's circuit, at tt, ss and ff
@@ -362,16 +361,15 @@ drift 16, core 15, lsb 8 and cm 7 run-minutes. More changes followed:
 - cm bench: the servo and its check, as in the lsb bench: the six shifts
   within 0.001 mV of the bisection's, 40 s against about 2.5 minutes for
   the three runs.
-
-- The windows' code loads 25 clocks ahead of the ramps rather than 40
+- Function bench again: the windows' code loads 25 clocks ahead of the ramps rather than 40
   (the DAC then has 1.7 us to settle against at most 0.76 us, DR7), window
   0 at 18.5 us and the windows 12 us apart: the transient ends at 52 us.
   At tt and ss (eight samples) every offset within 0.0006 mV of the 58 us
   timing, 5.1 CPU-minutes a run against 5.7.
 - Operating points go straight to gmin stepping (`option noopiter`) in the
   trim, drift, delay, lsb and cm benches and the model bench's decks: the
-  direct Newton start never converged on the whole circuit. Sixteen check
-  points at ss took 15.3 s against 20.9 s and a 16-level servo sweep 13.2 s
+  direct Newton start never converged on the whole circuit. A servo point
+  and sixteen check points at ss took 15.3 s against 20.9 s and a 16-level servo sweep 13.2 s
   against 16.4 s, with the same results; the drift bench's 91 figures at
   tt, ss and ff and the trim bench's 768 are within 0.00005 mV of run E's
   (commit f60672b). Fewer gmin steps (`gminsteps=3`) were slower by ten
@@ -381,6 +379,11 @@ One attempt failed: the trim bench's 256 check points as 128 two-point DC
 sweeps of inp (so that the second point would start from the first) were
 no faster, since most second points, which cross the trip, fell back on
 gmin stepping as well; the bench keeps its operating points.
+
+Run F, the clean-clone `.ci/run` of commit 9395d40, took 25.6 minutes: 23.5
+for the benches, 1.3 for the planted faults, and both configurations ended
+SIGNOFF PASS with 217 tests passed. The run before it (run E, commit
+f60672b, without the last two changes) took 30.5 minutes.
 
 ## 2. Limits missed and their attempts
 
@@ -804,7 +807,7 @@ the replica, so its share of the step is the largest (26 mV against 14.5 mV
 at Gr); the same capacitor sets how long Gt takes to settle after a code
 step draws the G nodes' charge, which is DR7. 12/12 at Gt and 8/8 at Gr is
 taken, with I_R at 2.08 uA (+4 %): 8.6/6 (2.15 uA) gave 0.335 mV at
-ss_res_low but cost 0.75 ns of delay at full scale, and 8.3/6 gives
+ss_res_low (more than the hand estimate's 0.322 mV) but cost 0.75 ns of delay at full scale, and 8.3/6 gives
 0.314 mV there (lsb bench, `signoff sim benches/crossings.toml lsb --corner
 ss_res_low`). The string's ends stop short of the floor set by the G
 lines' own drift to their taps (9.38 ns with 20/20 at both ends).
