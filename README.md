@@ -99,8 +99,12 @@ model bench checks. Run F took 25.6 minutes on eight cores (empty HOME,
 CI=true), ended SIGNOFF PASS for both configurations and gave 217 tests
 passed, 0 failed; the benches' time was cut by running the model's nominal
 deck once a corner, taking trips from the offset servo, and shorter function
-windows (design notes 1.28). No row of the two sign-off configurations is
-open, and `signoff/pending` holds no row.
+windows (design notes 1.28). A clean-clone `.ci/run` of commit 8e311d5,
+which adds tests and wording to run F's tree, took 28.6 minutes, ended
+SIGNOFF PASS for both configurations with 221 tests passed, and gave the
+same figures; the same benches on the same circuit have taken 25.6 to 28.6
+minutes here, so the margin to 30 minutes is small. No row of the two
+sign-off configurations is open, and `signoff/pending` holds no row.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|

@@ -383,7 +383,13 @@ gmin stepping as well; the bench keeps its operating points.
 Run F, the clean-clone `.ci/run` of commit 9395d40, took 25.6 minutes: 23.5
 for the benches, 1.3 for the planted faults, and both configurations ended
 SIGNOFF PASS with 217 tests passed. The run before it (run E, commit
-f60672b, without the last two changes) took 30.5 minutes.
+f60672b, without the last two changes) took 30.5 minutes. A clean-clone
+run of commit 8e311d5 (run F's tree with model-bench tests and wording
+added) took 28.6 minutes, 26.9 of them for the benches, with the same
+figures: the time of one tree varies by about a tenth from run to run, so
+the next revision's benches must stay well inside 30 minutes (the trim
+bench's 256 check points and the model's delay transients are what is
+left to shorten).
 
 ## 2. Limits missed and their attempts
 
