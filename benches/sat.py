@@ -38,7 +38,7 @@ DEVICES = {
             ("xmc1", NFET), ("xmc2", NFET), ("xmpf", PFET), ("xmff", NFET), ("xmfs", NFET),
             ("xmpo", PFET), ("xmnd", NFET), ("xmfb1", NFET), ("xmfb2", NFET),
             ("xmfb3", NFET), ("xmfb4", NFET), ("xmfb5", NFET)],
-    "xdac": [("xmsd", PFET), ("xmss", NFET), ("xmsrc", PFET), ("xmr0", NFET), ("xmr1", NFET), ("xmr2", NFET), ("xmr3", NFET)],
+    "xdac": [("xmsd", PFET), ("xmss", NFET), ("xmsc", NFET), ("xmnk", NFET), ("xmnp", PFET), ("xmsrc", PFET), ("xmr0", NFET), ("xmr1", NFET), ("xmr2", NFET), ("xmr3", NFET)],
     "xs2": [("xm4a", PFET), ("xm4b", PFET), ("xm6a", PFET), ("xm6b", PFET), ("xmc4", PFET),
             ("xmc6", PFET), ("xm7", NFET), ("xm8", NFET), ("xmc7", NFET), ("xmc8", NFET),
             ("xmpb", PFET), ("xmpn", NFET), ("xmnb", NFET), ("xmpd", PFET),

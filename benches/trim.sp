@@ -8,9 +8,13 @@ trim bench: offset at each of the 128 levels of the trim code
 * centre of the code is the mean of the offsets at +0 and -0 (i = 64, 63).
 * level_offset_mv gives the offset at each level from the centre, in level
 * order, for the datasheet's transfer.
-* Servo check at every level: with the servo open, out must lie below
-* vdd/2 at the offset - 0.1 mV and above it at + 0.1 mV, or the run is
-* void (an unknown vector is an ngspice error).
+* Servo check at every eighth level (0, 8, .., 120), at the centre levels
+* 63 and 64 and at 127: with the servo open, out must lie below vdd/2 at the
+* offset - 0.1 mV and above it at + 0.1 mV, or the run is void (an unknown
+* vector is an ngspice error). The check guards against a servo that holds
+* the wrong node (design notes 1.16), an error that shows at every level;
+* each open-loop point falls back on true gmin stepping, and checking all
+* 128 levels took three quarters of the bench's time (design notes 1.29).
 .param cm=1.0
 .include $ROOT/benches/dc_fixture.inc
 .save v(inp) v(inn) v(out) v(vdd)
@@ -27,11 +31,13 @@ let off = 1000*(v(inp) - v(inn))
 let t = v(vdd)[0]/2
 set vh = "$&t"
 
-* ---- servo check, servo open, two ops a level
+* ---- servo check, servo open, two ops a checked level
 alter vkserv dc = 0
 let nbad = 0
-let k = 0
-while k lt 128
+let nchk = 0
+foreach kk 0 8 16 24 32 40 48 56 63 64 72 80 88 96 104 112 120 127
+  let k = $kk
+  let nchk = nchk + 1
   alter vlvl dc = k
   let t = v(inp)[k] - 50e-6
   alter vinp dc = t
@@ -55,7 +61,6 @@ while k lt 128
     let nbad = nbad + 1
     echo dbg servo check failed at level $&k out_low_ok $oklo out_high_ok $okhi
   end
-  let k = k + 1
 end
 if nbad gt 0
   let void = servo_check_failed
@@ -85,6 +90,6 @@ while k < 128
   let k = k + 1
 end
 echo dbg offset_centre_mv $&centre
-echo dbg servo checks failed $&nbad
+echo dbg servo checks failed $&nbad of $&nchk levels
 .endc
 .end

@@ -29,6 +29,9 @@ HEADER = """\
 *   Vov shunt at Gr    0.10      0.10        0.18      0.18
 *   Vsg switch         1.05-1.20 1.25-1.40   1.07-1.19 1.26-1.38
 *   Vsg-|Vtp| at Gr    0.08      0.28        0.59      0.78
+*   ps (string diode)  0.42      0.42        0.71      0.71
+*   ys (sink's drain)  0.20      0.20        0.28      0.28
+*   nc (its cascode)   0.90      0.90        0.84      0.84
 * Gr - S is a replica unit's Vgs at I_R/4; delta = I_R x R_u at the res
 * corner and temperature; switch gates at 0 V, |Vtp| 0.97 V (ss) and 0.48 V
 * (ff) with Vsb <= 0.14 V.
@@ -49,7 +52,11 @@ HEADER = """\
 W_SW, L_SW = 1.0, 0.15      # mux and swap switches, pfet_01v8
 R_W, R_L = 1.0, 0.45        # string unit, res_high_po (~549 Ohm at 27 C)
 W_SRC, L_SRC = 40, 4        # string source and its diode, pfet_01v8: I_R = 2.08 uA
-W_SNK, L_SNK = 8.3, 6       # the diode's sink, nfet_01v8 at nb: 2.08 uA
+W_SNK, L_SNK = 8.5, 6       # the diode's sink, nfet_01v8 at nb: 2.08 uA
+W_SNC, L_SNC = 8.3, 1       # its cascode, nfet_01v8 at nc
+W_NCK, L_NCK = 1.8, 8       # nc's reference sink, nfet_01v8 at nb: 0.26 uA
+W_NCP, L_NCP = 5, 4         # its pfet_01v8 diode and the copy into nc
+W_NCD, L_NCD = 0.5, 20      # nc's diode, nfet_01v8: nc ~0.85-0.95 V
 W_REP, L_REP = 1, 4         # replica unit, the shunt unit's size
 N_REP = 4                   # replica units in parallel at the bottom tap
 W_CG, L_CG = 5, 5           # MOS capacitors G1, G2 to S
@@ -130,7 +137,25 @@ def main():
     out.append("* 8.6/6 gave 0.335 mV there but 0.75 ns more delay at full scale (design")
     out.append("* notes 2.7)")
     out.append(mos("xmsd", "ps", "ps", "vdd", "vdd", PFET, W_SRC, L_SRC))
-    out.append(mos("xmss", "ps", "nb", "vss", "vss", NFET, W_SNK, L_SNK))
+    out.append("* the diode's sink, cascoded: without the cascode its drain sat at")
+    out.append("* ps = vdd - Vsg, and its current rose 0.8 % for each 0.18 V of supply")
+    out.append("* (the trim's gain 1.5 %, design notes 2.9); now 0.01 %. L=6: that drain")
+    out.append("* also fell at cold with Vsg and gave I_R a tempco of its own; at L=8")
+    out.append("* under the cascode DR5 went from 0.8..2.6 % to -0.3..3.5 %, at L=6 it")
+    out.append("* is 1.3..2.2 % (lsb bench)")
+    out.append(mos("xmss", "ys", "nb", "vss", "vss", NFET, W_SNK, L_SNK))
+    out.append(mos("xmsc", "ps", "nc", "ys", "vss", NFET, W_SNC, L_SNC))
+    out.append("* nc: a long diode at 0.26 uA, fed through its own pfet diode from nb;")
+    out.append("* nc holds ys at 0.20 V (ss -40 C) to 0.28 V (ff 125 C), 10 Ut and more,")
+    out.append("* and the cascode 0.22 V under ps at ss -40 C 1.62 V")
+    out.append("* (header). Fed from a copy of the string diode instead, nc and the")
+    out.append("* string closed a loop with a second, zero-current state: every")
+    out.append("* operating point of the whole circuit fell back on true gmin stepping")
+    out.append("* and took several times as long (design notes 2.9)")
+    out.append(mos("xmnk", "pq", "nb", "vss", "vss", NFET, W_NCK, L_NCK))
+    out.append(mos("xmnq", "pq", "pq", "vdd", "vdd", PFET, W_NCP, L_NCP))
+    out.append(mos("xmnp", "nc", "pq", "vdd", "vdd", PFET, W_NCP, L_NCP))
+    out.append(mos("xmnd", "nc", "nc", "vss", "vss", NFET, W_NCD, L_NCD))
     out.append(mos("xmsrc", "Gt", "ps", "vdd", "vdd", PFET, W_SRC, L_SRC))
     out.append("* replica: %d shunt units (1/4) in parallel at the bottom tap, p-wells on S," % N_REP)
     out.append("* carrying the whole string current. Gr - S is a unit's Vgs at I_R/%d (Vov" % N_REP)

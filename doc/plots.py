@@ -12,7 +12,7 @@ writes four PNGs into OUTFOLDER:
     plot_trim.png    trim transfer and step, row trim_transfer
     plot_drift.png   trimmed offset at -40, 27 and 125 C, rows offset_room, drift
     plot_delay.png   delay against overdrive, row delay_overdrive
-    plot_model.png   model minus transistors, row model_agreement
+    plot_model.png   model minus transistors, row model_agreement_all
 
 Every row and every count is checked before anything is drawn: a missing
 file, a missing row, corner or sample, a wrong unit, a wrong count of
@@ -31,7 +31,9 @@ CENTRE_LOW, CENTRE_HIGH = 63, 64          # levels of code -0 and +0
 TEMPS_C = (-40, 27, 125)
 OVERDRIVES_MV = (2, 5, 10, 20, 50)
 DRIFT_SAMPLES = 10
-MODEL_SAMPLES = 3
+MODEL_SAMPLES = 4
+MODEL_SERIES_MV = (0, 12, -12)            # the model bench's cases, in its order
+MODEL_TEMPS_C = (-40, 0, 27, 85, 125)     # and its temperatures
 DRIFT_LIMIT_MV = 2.0
 MODEL_LIMIT_MV = 0.3
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -130,6 +132,15 @@ def delay_curves(values):
     return values[0::2], values[1::2]
 
 
+def model_cases(values):
+    """{series offset: errors at MODEL_TEMPS_C} from one sample's values,
+    printed case by case, each at every temperature."""
+    count = len(MODEL_TEMPS_C)
+    if len(values) != len(MODEL_SERIES_MV) * count:
+        raise Unfit("%d model values, expected %d" % (len(values), len(MODEL_SERIES_MV) * count))
+    return {s: values[k * count:(k + 1) * count] for k, s in enumerate(MODEL_SERIES_MV)}
+
+
 def gather(table):
     """Every curve of every plot, checked; nothing is drawn before this."""
     trim = take(table, "trim_transfer", "mV", list(CORNERS), LEVELS)
@@ -137,12 +148,13 @@ def gather(table):
     ends = take(table, "drift", "mV", samples(DRIFT_SAMPLES), 2)
     # one nominal delay curve a corner, from the model bench's nominal run
     delay = take(table, "delay_overdrive", "ns", list(CORNERS), 2 * len(OVERDRIVES_MV))
-    model = take(table, "model_agreement", "mV", samples(MODEL_SAMPLES), len(TEMPS_C))
+    model = take(table, "model_agreement_all", "mV", samples(MODEL_SAMPLES),
+                 len(MODEL_SERIES_MV) * len(MODEL_TEMPS_C))
     return {
         "trim": {corner: trim_curve(trim[corner]) for corner in CORNERS},
         "drift": drift_lines(room, ends),
         "delay": {corner: delay_curves(delay[corner]) for corner in CORNERS},
-        "model": model,
+        "model": {where: model_cases(values) for where, values in model.items()},
     }
 
 
@@ -234,6 +246,42 @@ def plot_by_sample(plt, lines, count, limit, title, ylabel, footer, folder, name
     finish(fig, folder, name)
 
 
+def plot_model(plt, cases, footer, folder):
+    """One panel a corner; each sample's three cases (series offset 0, +12,
+    -12 mV) as lines through MODEL_TEMPS_C."""
+    fig, axes = figure(plt, len(CORNERS), footer)
+    values = [v for by_case in cases.values() for line in by_case.values() for v in line]
+    reach = max(1.25 * MODEL_LIMIT_MV, 1.1 * max(abs(v) for v in values))
+    styles = {0: "-", 12: "--", -12: ":"}
+    markers = "os^D"
+    for axis, corner in zip(axes, CORNERS):
+        for n in range(1, MODEL_SAMPLES + 1):
+            by_case = cases["%s sample %d" % (corner, n)]
+            for s in MODEL_SERIES_MV:
+                label = None
+                if corner == CORNERS[0] and s == 0:
+                    label = "sample %d" % n
+                axis.plot(MODEL_TEMPS_C, by_case[s], color=COLOURS[corner], linewidth=0.9,
+                          linestyle=styles[s], alpha=0.85, marker=markers[n - 1], markersize=3,
+                          label=label)
+        limit_lines(axis, MODEL_LIMIT_MV, "limit \u00b1%g mV" % MODEL_LIMIT_MV)
+        axis.set_title(corner, fontsize=10)
+        axis.set_xlabel("temperature (\u00b0C)")
+        axis.set_xticks(MODEL_TEMPS_C)
+        axis.set_ylim(-reach, reach)
+        axis.grid(True, color="0.9", linewidth=0.6)
+        axis.tick_params(labelsize=7)
+    for axis in axes[1:]:
+        axis.tick_params(labelleft=False)
+    axes[0].legend(fontsize=6, loc="lower left")
+    axes[-1].text(0.98, 0.02, "series 0 mV solid, +12 dashed, -12 dotted",
+                  transform=axes[-1].transAxes, fontsize=6, ha="right", va="bottom")
+    axes[0].set_ylabel("model - transistors (mV)")
+    fig.suptitle("Model minus transistors, trimmed offset", fontsize=10)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    finish(fig, folder, "plot_model.png")
+
+
 def plot_delay(plt, curves, footer, folder):
     fig, (axis,) = figure(plt, 1, footer)
     for corner in CORNERS:
@@ -271,9 +319,7 @@ def draw(curves, table, source, folder):
                    "Trimmed offset against temperature, trimmed at 27 \u00b0C",
                    "offset (mV)", footer("offset_room", "drift"), folder, "plot_drift.png", False)
     plot_delay(plt, curves["delay"], footer("delay_overdrive"), folder)
-    plot_by_sample(plt, curves["model"], MODEL_SAMPLES, MODEL_LIMIT_MV,
-                   "Model minus transistors, trimmed offset",
-                   "model - transistors (mV)", footer("model_agreement"), folder, "plot_model.png", True)
+    plot_model(plt, curves["model"], footer("model_agreement_all"), folder)
     plt.close("all")
 
 

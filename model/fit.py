@@ -6,24 +6,42 @@ tables of one corner, writes and reads the table, and compares two tables.
 
 Offsets are v(inp) - v(inn) at the trip in mV, at level index i = 0..127;
 a higher level lowers the offset. The bench gives the circuit's offset at
-the sixteen SPARSE_LEVELS at -40, 27 and 125 C, and the DAC's G1 - G2 at
-every level at 27 C; a cubic in G1 - G2 fitted at the sparse levels gives
-the offset at every level at 27 C. At each temperature T:
+the sixteen SPARSE_LEVELS at each of STEP_TEMPS (-40, 0, 27, 85, 125 C),
+and the DAC's G1 - G2 at every level at 27 C; a cubic in G1 - G2 fitted at
+the sparse levels gives the offset at every level at 27 C. At each
+temperature T:
     centre c(T) = (off(63) + off(64)) / 2
     step   s(T) = least-squares slope of -off against i over SPARSE_LEVELS
-and  s(T) / s(27) - 1 = a1 (T - 27) + a2 (T - 27)^2  through -40 and 125 C,
+and  s(T) / s(27) - 1 = a1 x + a2 x^2 + a3 x^3 + a4 x^4, x = T - 27,
+                        through -40, 0, 85 and 125 C,
      e(i) = c(27) - off(i) - s(27) (i - 63.5)         at 27 C,
      t_d(vod) = t0 + q / vod                           least squares, each edge.
+The nominal centre keeps its parabola through -40, 27 and 125 C (TEMPS), as
+a sample's untrimmed offset does. A parabola through three temperatures
+left the step 0.4 to 0.7 % low at 85 C against the circuit (tt, cascoded
+string sink), which is why the step has five.
+
+A sample's offset (offset_mv) scales the nominal trim on each sign, segment
+by segment (codes 0 to 15, 15 to 31, 31 to 47, 47 to 63), by its own step
+over the nominal one there at 27 C, and by the temperature ratio of its
+step over codes 0 to 15, measured at -40 and 125 C and taken on a parabola
+through the three temperatures.
 """
 import math
 
 TEMPS = (-40, 27, 125)
+STEP_TEMPS = (-40, 0, 27, 85, 125)
 LEVELS = 128
 SPARSE_LEVELS = (0, 9, 18, 27, 36, 45, 54, 63, 64, 73, 82, 91, 100, 109, 118, 127)
 CENTRE = 63.5
-KEYS = ("step_mv", "step_tc1", "step_tc2", "nominal_cold_mv", "nominal_room_mv",
-        "nominal_hot_mv", "dac_settle_ns", "rise_t0_ns", "rise_q_nsmv", "fall_t0_ns",
-        "fall_q_nsmv")
+# the levels that end the segments of a sample's own step on each sign:
+# codes 15, 31, 47 and 63; each segment starts where the one before ends,
+# the first at the code centre
+SEGMENT_LEVELS = ((48, 32, 16, 0), (79, 95, 111, 127))
+KEYS = ("step_mv", "step_tc1", "step_tc2", "step_tc3", "step_tc4", "nominal_cold_mv",
+        "nominal_room_mv", "nominal_hot_mv", "dac_settle_ns", "rise_t0_ns", "rise_q_nsmv",
+        "fall_t0_ns", "fall_q_nsmv")
+STEP_TCS = ("step_tc1", "step_tc2", "step_tc3", "step_tc4")
 
 # a refit may move the committed table this far before the model bench fails
 TOLERANCE = {
@@ -102,7 +120,9 @@ def tables(transfer27, sparse):
     if len(transfer27) != LEVELS:
         raise ValueError("transfer at 27 C has %d levels" % len(transfer27))
     out = {27: dict(enumerate(transfer27))}
-    for temp in (-40, 125):
+    for temp in STEP_TEMPS:
+        if temp == 27:
+            continue
         missing = [i for i in SPARSE_LEVELS if i not in sparse.get(temp, {})]
         if missing:
             raise ValueError("levels %s missing at %d C" % (missing, temp))
@@ -115,20 +135,23 @@ def fit_table(corner, transfer, delays, settle_ns):
     delays: {vod_mv: (rise_ns, fall_ns)}."""
     if len(delays) < 3:
         raise ValueError("delay at %d overdrives, three or more needed" % len(delays))
-    steps = {t: slope(transfer[t]) for t in TEMPS}
+    steps = {t: slope(transfer[t]) for t in STEP_TEMPS}
     s27 = steps[27]
     if not s27 > 0:
         raise ValueError("step at 27 C is %g mV" % s27)
-    (x1, r1), (x2, r2) = [(t - 27, steps[t] / s27 - 1) for t in (-40, 125)]
-    det = x1 * x2 * x2 - x2 * x1 * x1
-    a1 = (r1 * x2 * x2 - r2 * x1 * x1) / det
-    a2 = (x1 * r2 - x2 * r1) / det
+    # s(T) / s(27) - 1 through the four other temperatures, exactly; solved
+    # in x / 100 for a well-scaled matrix
+    others = [t - 27 for t in STEP_TEMPS if t != 27]
+    scaled = solve([[(x / 100.0) ** p for p in range(1, 5)] for x in others],
+                   [steps[x + 27] / s27 - 1 for x in others])
+    coef = [c / 100.0 ** p for p, c in enumerate(scaled, 1)]
     off27 = transfer[27]
     c27 = centre(off27)
-    table = {"corner": corner, "step_mv": s27, "step_tc1": a1, "step_tc2": a2,
+    table = {"corner": corner, "step_mv": s27,
              "nominal_cold_mv": centre(transfer[-40]), "nominal_room_mv": c27,
              "nominal_hot_mv": centre(transfer[125]), "dac_settle_ns": settle_ns,
              "deviation": [c27 - off27[i] - s27 * (i - CENTRE) for i in range(LEVELS)]}
+    table.update(zip(STEP_TCS, coef))
     for k, edge in enumerate(("rise", "fall")):
         t0, q = delay_fit([(vod, d[k]) for vod, d in sorted(delays.items())])
         table[edge + "_t0_ns"], table[edge + "_q_nsmv"] = t0, q
@@ -141,7 +164,7 @@ def fit_table(corner, transfer, delays, settle_ns):
 # ---------------------------------------------------------------- model equations
 def step_at(table, temp):
     x = temp - 27
-    return table["step_mv"] * (1 + table["step_tc1"] * x + table["step_tc2"] * x * x)
+    return table["step_mv"] * (1 + sum(table[key] * x ** p for p, key in enumerate(STEP_TCS, 1)))
 
 
 def parabola(cold, room, hot, temp):
@@ -162,6 +185,37 @@ def nominal_offset_mv(table, level, temp):
     return u - trim_mv(table, level, temp)
 
 
+def sample_trim_mv(table, level, temp, step=None):
+    """A sample's trim, as model/docslice_model.sv gives it. step: its own
+    step over the nominal one, {"scales": ((k1, k2, k3, k4) of the negative
+    sign, (k1, k2, k3, k4) of the positive), "cold": (r-, r+), "hot": (r-,
+    r+)}: k1..k4 over codes 0 to 15, 15 to 31, 31 to 47 and 47 to 63 (27 C),
+    cold and hot the step over codes 0 to 15 at -40 and 125 C over that at
+    27 C; missing entries are 1."""
+    step = step or {}
+    side = 0 if level < 64 else 1
+    scales = step.get("scales", ((1.0,) * 4, (1.0,) * 4))[side]
+    ratio = parabola(step.get("cold", (1.0, 1.0))[side], 1.0,
+                     step.get("hot", (1.0, 1.0))[side], temp)
+    trim, start = 0.0, 0.0                 # the nominal trim is 0 at the centre
+    for k, end in zip(scales, SEGMENT_LEVELS[side]):
+        past = level <= end if side == 0 else level >= end
+        reach = trim_mv(table, end if past else level, temp)
+        trim += k * (reach - start)
+        if not past:
+            break
+        start = reach
+    return ratio * trim
+
+
+def offset_mv(table, level, temp, untrimmed, step=None):
+    """A sample's offset, as model/docslice_model.sv gives it: untrimmed,
+    {-40: Vu, 27: Vu, 125: Vu}, its untrimmed offsets (a parabola between
+    them); step as sample_trim_mv takes it."""
+    u = parabola(untrimmed[-40], untrimmed[27], untrimmed[125], temp)
+    return u - sample_trim_mv(table, level, temp, step)
+
+
 def delay_ns(table, vod_mv, edge):
     return table[edge + "_t0_ns"] + table[edge + "_q_nsmv"] / vod_mv
 
@@ -170,10 +224,10 @@ def describe(table, transfer):
     """Lines on the fit: the step and its ratio at the ends, and the worst
     difference between the model and the nominal transfer at each T, over
     the levels that the bench gives there."""
-    lines = ["step %.4f mV, s(-40)/s(27) %.4f, s(125)/s(27) %.4f"
-             % (table["step_mv"], step_at(table, -40) / table["step_mv"],
-                step_at(table, 125) / table["step_mv"])]
-    for temp in TEMPS:
+    lines = ["step %.4f mV, s(T)/s(27) %s at %s C" % (
+        table["step_mv"], " ".join("%.4f" % (step_at(table, t) / table["step_mv"]) for t in STEP_TEMPS),
+        " ".join("%d" % t for t in STEP_TEMPS))]
+    for temp in STEP_TEMPS:
         worst = max(abs(nominal_offset_mv(table, i, temp) - v)
                     for i, v in transfer[temp].items())
         lines.append("nominal transfer at %d C: model within %.4f mV" % (temp, worst))
@@ -231,7 +285,7 @@ def read_table(path):
 def compare(committed, refit):
     """What moved beyond TOLERANCE from the committed table to the refit."""
     moved = []
-    for temp in TEMPS:
+    for temp in STEP_TEMPS:
         a, b = step_at(committed, temp), step_at(refit, temp)
         if abs(b / a - 1) * 100 > TOLERANCE["step_pct"]:
             moved.append("step at %d C %.4f -> %.4f mV" % (temp, a, b))

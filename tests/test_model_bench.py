@@ -3,10 +3,12 @@
 # ============================================================================
 import importlib.util
 import os
+import re
 import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases", "model")
 SCRIPT = os.path.join(HERE, "..", "benches", "model.py")
 SPEC = importlib.util.spec_from_file_location("model_bench", SCRIPT)
 bench = importlib.util.module_from_spec(SPEC)
@@ -18,15 +20,14 @@ VOD = 0.01
 
 
 # ---------------------------------------------------------------- logs
-SAMPLE_LOG = """Circuit: model bench: sample tables
-Doing analysis at TEMP = 27.000000
-point untrimmed -40 63 1.234000e-01
-point untrimmed -40 64 -2.500000e-01
-point untrimmed 27 63 3.100000e+00
-level 3.700000e+01
-point trimmed 125 37 -1.000000e-02
-servo_misses 0
-"""
+# the sample deck's log of tt sample 1, the lines that the bench reads (and
+# a few of ngspice's own)
+SAMPLE_LOG_PATH = os.path.join(CASES, "sample_good.log")
+with open(SAMPLE_LOG_PATH) as _f:
+    SAMPLE_LOG = _f.read()
+SAMPLE_LEVELS = {0: 31, 12: 2, -12: 60}
+# a line of it, and its value
+LINE = "point trimmed 12 85 2 12.3013"
 
 NOMINAL_LOG = """sparse -40 0 2.410000e+01
 sparse -40 127 -2.380000e+01
@@ -42,116 +43,309 @@ servo_misses 2
 class Points(unittest.TestCase):
 
     def test_known(self):
-        points, level, misses = bench.parse_points(SAMPLE_LOG)
-        self.assertEqual(points, {("untrimmed", -40, 63): 0.1234, ("untrimmed", -40, 64): -0.25,
-                                  ("untrimmed", 27, 63): 3.1, ("trimmed", 125, 37): -0.01})
-        self.assertEqual(level, 37)
+        points, levels, misses = bench.parse_points(SAMPLE_LOG)
+        self.assertEqual(levels, SAMPLE_LEVELS)
         self.assertEqual(misses, 0)
+        self.assertEqual(len(points), 6 + 6 + 6 + 15)
+        self.assertEqual(points[("untrimmed", 0, -40, 63)], -13.2513)
+        self.assertEqual(points[("side", 0, 27, 79)], -19.9986)
+        self.assertEqual(points[("side", 0, 125, 48)], -7.02612)
+        self.assertEqual(points[("side", 0, 27, 0)], 12.9514)
+        self.assertEqual(points[("trimmed", 12, 85, 2)], 12.3013)
+        self.assertEqual(points[("trimmed", -12, 0, 60)], -11.9988)
+        bench.check_sample(points, levels, misses)
 
-    def test_misses_counted_and_no_level(self):
-        points, level, misses = bench.parse_points(NOMINAL_LOG)
-        self.assertEqual(points, {})
-        self.assertIsNone(level)
-        self.assertEqual(misses, 2)
+    def test_untrimmed_is_the_centre(self):
+        points, _, _ = bench.parse_points(SAMPLE_LOG)
+        u = bench.untrimmed_offsets(points)
+        self.assertEqual(sorted(u), [-40, 27, 125])
+        self.assertAlmostEqual(u[27], (-13.2474 - 13.6621) / 2, places=12)
 
     def test_garbled_point_fails(self):
-        for line in ("point untrimmed 27 1.0e-01", "point untrimmed 27 63 x", "point untrimmed 27 63 1 2"):
+        for line in ("point trimmed 12 85 12.3013", "point trimmed 12 85 2 x",
+                     "point trimmed 12 85 2 12.3013 1", "point trimmd 12 85 2 12.3013",
+                     "point trimmed 12 85 2.5 12.3013", "point trimmed 1.2e1 85 2 1e+02x"):
             with self.subTest(line), self.assertRaises(ValueError):
-                bench.parse_points(SAMPLE_LOG.replace("point untrimmed 27 63 3.100000e+00", line))
+                bench.parse_points(SAMPLE_LOG.replace(LINE, line))
+
+    def test_garbled_level_fails(self):
+        for line in ("level 12", "level 12 2 1", "level 12 2.5", "level 12 128", "level 12 -1",
+                     "level 0 31"):
+            with self.subTest(line), self.assertRaises(ValueError):
+                bench.parse_points(SAMPLE_LOG.replace("level 12 2\n", line + "\n"))
+
+    def test_repeated_point_fails(self):
+        with self.assertRaises(ValueError):
+            bench.parse_points(SAMPLE_LOG.replace(LINE, LINE + "\n" + LINE))
 
     def test_missing_servo_count_fails(self):
         with self.assertRaises(ValueError):
             bench.parse_points(SAMPLE_LOG.replace("servo_misses 0\n", ""))
+        with self.assertRaises(ValueError):
+            bench.parse_points(SAMPLE_LOG.replace("servo_misses 0", "servo_misses"))
 
     def test_value_out_of_range_fails(self):
-        for value in ("2.5e+02", "-2.5e+02", "nan"):
+        for value in ("2.5e+02", "-2.5e+02", "nan", "inf"):
             with self.subTest(value), self.assertRaises(ValueError):
-                bench.parse_points(SAMPLE_LOG.replace("3.100000e+00", value))
-
-
-class StepScales(unittest.TestCase):
-    # nominal transfer: 0.4 mV a level, 0.5 mV across the code centre
-    NOMINAL = {48: 6.5, 63: 0.5, 64: 0.0, 79: -6.0}
-
-    def points(self, neg_step, pos_step):
-        return {("untrimmed", 27, 63): 1.0, ("untrimmed", 27, 64): 0.5,
-                ("side", 27, 48): 1.0 + 15 * neg_step,
-                ("side", 27, 79): 0.5 - 15 * pos_step}
-
-    def test_known(self):
-        neg, pos = bench.step_scales(self.points(0.44, 0.38), self.NOMINAL)
-        self.assertAlmostEqual(neg, 0.44 / 0.4, places=9)
-        self.assertAlmostEqual(pos, 0.38 / 0.4, places=9)
-
-    def test_sides_in_both_orders(self):
-        a = bench.step_scales(self.points(0.36, 0.42), self.NOMINAL)
-        b = bench.step_scales(self.points(0.42, 0.36), self.NOMINAL)
-        self.assertAlmostEqual(a[0], b[1], places=9)
-        self.assertAlmostEqual(a[1], b[0], places=9)
-        self.assertLess(a[0], 1.0)
-        self.assertGreater(a[1], 1.0)
+                bench.parse_points(SAMPLE_LOG.replace(LINE, LINE.replace("12.3013", value)))
 
     def test_missing_point_fails(self):
-        points = self.points(0.4, 0.4)
-        del points[("side", 27, 79)]
+        for line in (LINE, "point untrimmed 0 125 64 -13.8323", "point side 0 27 48 -6.97961",
+                     "point side 0 125 79 -20.2722", "point side 0 27 95 -26.928",
+                     "point side 0 27 0 12.9514", "point trimmed -12 0 60 -11.9988"):
+            self.assertIn(line + "\n", SAMPLE_LOG)
+            points, levels, misses = bench.parse_points(SAMPLE_LOG.replace(line + "\n", ""))
+            with self.subTest(line), self.assertRaises(ValueError):
+                bench.check_sample(points, levels, misses)
+
+    def test_missing_level_fails(self):
+        points, levels, misses = bench.parse_points(SAMPLE_LOG.replace("level -12 60\n", ""))
+        with self.assertRaises(ValueError):
+            bench.check_sample(points, levels, misses)
+
+    def test_point_at_another_level_fails(self):
+        # a trimmed point that is not at its case's level
+        points, levels, misses = bench.parse_points(
+            SAMPLE_LOG.replace("point trimmed 12 85 2 ", "point trimmed 12 85 3 "))
+        with self.assertRaises(ValueError):
+            bench.check_sample(points, levels, misses)
+
+    def test_swapped_series_sign_fails(self):
+        # the levels of +12 and -12 mV swapped against their points
+        text = SAMPLE_LOG.replace("level 12 2\n", "level 12 60\n").replace("level -12 60\n",
+                                                                          "level -12 2\n")
+        points, levels, misses = bench.parse_points(text)
+        with self.assertRaises(ValueError):
+            bench.check_sample(points, levels, misses)
+
+    def test_servo_miss_fails(self):
+        points, levels, _ = bench.parse_points(SAMPLE_LOG)
+        with self.assertRaises(RuntimeError):
+            bench.check_sample(points, levels, 1)
+
+    def test_misses_of_the_nominal_deck(self):
+        self.assertEqual(bench.parse_misses(NOMINAL_LOG), 2)
+        for text in (NOMINAL_LOG.replace("servo_misses 2\n", ""),
+                     NOMINAL_LOG + "servo_misses 0\n",
+                     NOMINAL_LOG.replace("servo_misses 2", "servo_misses 2 3")):
+            with self.subTest(text[-30:]), self.assertRaises(ValueError):
+                bench.parse_misses(text)
+
+    def test_codes(self):
+        self.assertEqual([bench.code_of(i) for i in (0, 32, 63, 64, 89, 127)],
+                         ["-63", "-31", "-0", "+0", "+25", "+63"])
+
+
+class Comparison(unittest.TestCase):
+    """Model minus transistors, and the trimmed trip less the series offset."""
+
+    def case(self):
+        levels = {0: 60, 12: 32, -12: 89}
+        points, model = {}, {}
+        for s in bench.SERIES_MV:
+            model[s] = {}
+            for k, t in enumerate(bench.TRIM_TEMPS):
+                trip = s + 0.25 + 0.01 * k
+                points[("trimmed", s, t, levels[s])] = trip
+                model[s][t] = trip + 0.001 * (k + 1) * (1 if s >= 0 else -1)
+        return points, levels, model
+
+    def test_known(self):
+        points, levels, model = self.case()
+        errors, large = bench.compare(points, levels, model)
+        self.assertEqual([(s, t) for s, t, _ in errors],
+                         [(s, t) for s in (0, 12, -12) for t in (-40, 0, 27, 85, 125)])
+        want = [0.001 * (k + 1) * (1 if s >= 0 else -1) for s in (0, 12, -12) for k in range(5)]
+        for (_, _, got), value in zip(errors, want):
+            self.assertAlmostEqual(got, value, places=12)
+        # trimmed trip - series offset at -40 and 125 C: 0.25 and 0.29 mV for
+        # both signs; a swapped sign would give 24.25, half the offset 6.25
+        self.assertEqual([(s, t) for s, t, _ in large], [(12, -40), (12, 125), (-12, -40), (-12, 125)])
+        for (_, _, got), value in zip(large, (0.25, 0.29, 0.25, 0.29)):
+            self.assertAlmostEqual(got, value, places=12)
+
+    def test_sample_log_known(self):
+        points, levels, _ = bench.parse_points(SAMPLE_LOG)
+        model = {s: {t: points[("trimmed", s, t, levels[s])] + 0.1 for t in bench.TRIM_TEMPS}
+                 for s in bench.SERIES_MV}
+        errors, large = bench.compare(points, levels, model)
+        self.assertEqual(len(errors), 15)
+        for _, _, value in errors:
+            self.assertAlmostEqual(value, 0.1, places=9)
+        self.assertEqual(len(large), 4)
+        for (s, t, got), want in zip(large, (12.5669 - 12, 12.4018 - 12, -11.9749 + 12, -12.1302 + 12)):
+            self.assertAlmostEqual(got, want, places=9, msg=(s, t))
+
+    def test_search_residual(self):
+        points, levels, _ = bench.parse_points(SAMPLE_LOG)
+        residuals, ends = bench.check_search(points, levels, 0.42)
+        self.assertEqual(ends, [])
+        self.assertAlmostEqual(residuals[0], 0.150662, places=9)
+        self.assertAlmostEqual(residuals[12], 12.1273 - 12, places=9)
+        self.assertAlmostEqual(residuals[-12], -11.989 + 12, places=9)
+        # a wrong decision: a step less, two more, or the series offset's sign swapped
+        for old, new in (("point trimmed 12 27 2 12.1273", "point trimmed 12 27 2 11.7073"),
+                         ("point trimmed 12 27 2 12.1273", "point trimmed 12 27 2 13.1273"),
+                         ("point trimmed -12 27 60 -11.989", "point trimmed -12 27 60 12.011")):
+            self.assertIn(old, SAMPLE_LOG)
+            bad, lv, _ = bench.parse_points(SAMPLE_LOG.replace(old, new))
+            with self.subTest(new), self.assertRaises(RuntimeError):
+                bench.check_search(bad, lv, 0.42)
+
+    @staticmethod
+    def moved(text, series, old, new, trip27):
+        """The log with a case's level moved and its trip at 27 C set."""
+        text = text.replace("level %d %d\n" % (series, old), "level %d %d\n" % (series, new))
+        text = re.sub(r"(?m)^point trimmed %d (\S+) %d " % (series, old),
+                      r"point trimmed %d \1 %d " % (series, new), text)
+        return re.sub(r"(?m)^point trimmed %d 27 %d \S+$" % (series, new),
+                      "point trimmed %d 27 %d %s" % (series, new, trip27), text)
+
+    def test_search_at_the_end_of_the_range(self):
+        # beyond the trim's reach: the +12 mV case at level 0 with the trip
+        # 2.3 mV below the series offset (ff sample 1), the -12 mV case at
+        # level 127 with the trip 1.5 mV above it
+        text = self.moved(SAMPLE_LOG, 12, 2, 0, "9.6967")
+        text = self.moved(text, -12, 60, 127, "-10.5")
+        points, levels, _ = bench.parse_points(text)
+        self.assertEqual(levels, {0: 31, 12: 0, -12: 127})
+        residuals, ends = bench.check_search(points, levels, 0.42)
+        self.assertEqual(ends, [12, -12])
+        self.assertAlmostEqual(residuals[12], 9.6967 - 12, places=9)
+        self.assertAlmostEqual(residuals[-12], 1.5, places=9)
+        # the same residuals short of the range's end are wrong decisions
+        for series, old, new in ((12, 0, 1), (-12, 127, 126)):
+            bad, lv, _ = bench.parse_points(self.moved(text, series, old, new,
+                                                       "9.6967" if series > 0 else "-10.5"))
+            with self.subTest(series), self.assertRaises(RuntimeError):
+                bench.check_search(bad, lv, 0.42)
+
+    def test_missing_model_temperature_fails(self):
+        points, levels, model = self.case()
+        del model[12][85]
         with self.assertRaises(KeyError):
-            bench.step_scales(points, self.NOMINAL)
+            bench.compare(points, levels, model)
+
+
+def synthetic_table(step=0.4, room=0.25, tc1=-3e-4, tc2=2e-6):
+    return {"step_mv": step, "step_tc1": tc1, "step_tc2": tc2, "step_tc3": 0.0, "step_tc4": 0.0,
+            "nominal_cold_mv": room + 0.1, "nominal_room_mv": room,
+            "nominal_hot_mv": room - 0.2,
+            "deviation": [0.001 * ((i % 5) - 2) for i in range(128)]}
+
+
+def synthetic_sample(table, neg, pos, cold, hot, offset=3.0):
+    """A sample's untrimmed and side points whose step is the table's times
+    neg and pos (four segments a sign, 27 C), and over codes 0 to 15 at -40
+    and 125 C times cold and hot over 27 C, each (neg, pos)."""
+    step = {"scales": (neg, pos), "cold": cold, "hot": hot}
+    points = {}
+    for temp in bench.UNTRIMMED_TEMPS:
+        levels = (63, 64) + bench.SIDE_LEVELS + (bench.FAR_LEVELS if temp == 27 else ())
+        for level in levels:
+            kind = "untrimmed" if level in (63, 64) else "side"
+            points[(kind, 0, temp, level)] = offset - bench.fit.sample_trim_mv(table, level, temp, step)
+    return points
+
+
+ONES = (1.0, 1.0, 1.0, 1.0)
+
+
+class SampleStep(unittest.TestCase):
+    """The sample's own step from its side points, against the table."""
+
+    def test_known(self):
+        table = synthetic_table()
+        neg, pos = (1.04, 1.06, 1.01, 0.93), (0.97, 0.95, 1.08, 1.02)
+        points = synthetic_sample(table, neg, pos, (0.99, 1.012), (1.008, 0.985))
+        step = bench.sample_step(points, table)
+        for got, want in zip(step["scales"][0] + step["scales"][1], neg + pos):
+            self.assertAlmostEqual(got, want, places=9)
+        for name, want in (("cold", (0.99, 1.012)), ("hot", (1.008, 0.985))):
+            for got, value in zip(step[name], want):
+                self.assertAlmostEqual(got, value, places=9, msg=name)
+
+    def test_nominal_sample_gives_ones(self):
+        table = synthetic_table()
+        points = synthetic_sample(table, ONES, ONES, (1.0, 1.0), (1.0, 1.0), offset=-7.0)
+        step = bench.sample_step(points, table)
+        for got in step["scales"][0] + step["scales"][1] + step["cold"] + step["hot"]:
+            self.assertAlmostEqual(got, 1.0, places=12)
+
+    def test_sides_swapped(self):
+        table = synthetic_table()
+        low, high = (0.96, 0.95, 0.94, 0.93), (1.04, 1.05, 1.06, 1.07)
+        a = bench.sample_step(synthetic_sample(table, low, high, (1, 1), (1, 1)), table)
+        b = bench.sample_step(synthetic_sample(table, high, low, (1, 1), (1, 1)), table)
+        for x, y in zip(a["scales"][0], b["scales"][1]):
+            self.assertAlmostEqual(x, y, places=12)
+        self.assertLess(a["scales"][0][3], 1.0)
+        self.assertGreater(a["scales"][1][3], 1.0)
+
+    def test_sample_log_known(self):
+        # tt sample 1 against a straight table (no deviation): each scale is
+        # the fall of its trip over the segment over the nominal fall
+        points, _, _ = bench.parse_points(SAMPLE_LOG)
+        table = synthetic_table(step=0.4145, tc1=1.2e-05, tc2=3.1e-06)
+        table["deviation"] = [0.0] * 128
+        step = bench.sample_step(points, table)
+        trip = {lv: bench.trip_at(points, 27, lv) for lv in (0, 16, 32, 48, 63, 64, 79, 95, 111, 127)}
+        for side, ends in enumerate(((63, 48, 32, 16, 0), (64, 79, 95, 111, 127))):
+            for j, (a, b) in enumerate(zip(ends, ends[1:])):
+                want = abs(trip[a] - trip[b]) / (abs(a - b) * 0.4145)
+                self.assertAlmostEqual(step["scales"][side][j], want, places=9, msg=(side, j))
+        s40 = bench.fit.step_at(table, -40)
+        self.assertAlmostEqual(step["cold"][0] * step["scales"][0][0],
+                               (bench.trip_at(points, -40, 48) - bench.trip_at(points, -40, 63))
+                               / (15 * s40), places=9)
+
+    def test_missing_point_fails(self):
+        table = synthetic_table()
+        points = synthetic_sample(table, ONES, ONES, (1, 1), (1, 1))
+        for key in (("side", 0, 27, 79), ("side", 0, -40, 48), ("side", 0, 27, 95),
+                    ("side", 0, 27, 0), ("untrimmed", 0, 125, 64)):
+            broken = dict(points)
+            del broken[key]
+            with self.subTest(key), self.assertRaises(KeyError):
+                bench.sample_step(broken, table)
 
     def test_step_of_the_wrong_sign_fails(self):
+        table = synthetic_table()
         with self.assertRaises(ValueError):
-            bench.step_scales(self.points(-0.4, 0.4), self.NOMINAL)
+            bench.sample_step(synthetic_sample(table, (-1.0, 1, 1, 1), ONES, (1, 1), (1, 1)), table)
 
     def test_far_off_step_fails(self):
-        with self.assertRaises(ValueError):
-            bench.step_scales(self.points(0.8, 0.4), self.NOMINAL)
+        table = synthetic_table()
+        for neg, pos, cold in (((2.0, 1, 1, 1), ONES, (1, 1)), (ONES, (1, 1, 0.5, 1), (1, 1)),
+                               (ONES, ONES, (1.0, 1.2))):
+            with self.subTest((neg, pos, cold)), self.assertRaises(ValueError):
+                bench.sample_step(synthetic_sample(table, neg, pos, cold, (1, 1)), table)
 
-    def test_nominal_that_rises_fails(self):
-        nominal = dict(self.NOMINAL)
-        nominal[48] = -6.5
+    def test_half_step_table_doubles_the_scale(self):
+        full = synthetic_table(step=0.4)
+        points = synthetic_sample(full, ONES, ONES, (1, 1), (1, 1))
         with self.assertRaises(ValueError):
-            bench.step_scales(self.points(0.4, 0.4), nominal)
+            # twice the table's step lies outside SCALE_RANGE
+            bench.sample_step(points, synthetic_table(step=0.2))
 
 
 class NominalTransfer(unittest.TestCase):
-    """The sample runs take the nominal transfer from the committed table."""
-
-    def table(self, step=0.4, room=0.25):
-        return {"step_mv": step, "step_tc1": 0.0, "step_tc2": 0.0,
-                "nominal_cold_mv": room + 0.1, "nominal_room_mv": room,
-                "nominal_hot_mv": room - 0.2,
-                "deviation": [0.001 * ((i % 5) - 2) for i in range(128)]}
+    """The committed tables."""
 
     def test_known(self):
-        t = bench.nominal_transfer27(self.table())
+        t = bench.nominal_transfer27(synthetic_table())
         self.assertEqual(len(t), 128)
         # room offset less the step from the centre less the deviation
         self.assertAlmostEqual(t[64], 0.25 - 0.4 * 0.5 - 0.001 * 2, places=12)
         self.assertAlmostEqual(t[0], 0.25 + 0.4 * 63.5 - 0.001 * -2, places=12)
         self.assertAlmostEqual(t[127], 0.25 - 0.4 * 63.5 - 0.001 * 0, places=12)
 
-    def test_step_scales_against_the_table(self):
-        # a sample with the table's own step on both sides gives 1.0 and 1.0
-        t = bench.nominal_transfer27(self.table())
-        points = {("untrimmed", 27, 63): t[63] + 3.0, ("untrimmed", 27, 64): t[64] + 3.0,
-                  ("side", 27, 48): t[48] + 3.0, ("side", 27, 79): t[79] + 3.0}
-        neg, pos = bench.step_scales(points, t)
-        self.assertAlmostEqual(neg, 1.0, places=12)
-        self.assertAlmostEqual(pos, 1.0, places=12)
-
-    def test_half_step_table_doubles_the_scale(self):
-        t = bench.nominal_transfer27(self.table(step=0.2))
-        full = bench.nominal_transfer27(self.table(step=0.4))
-        points = {("untrimmed", 27, 63): full[63], ("untrimmed", 27, 64): full[64],
-                  ("side", 27, 48): full[48], ("side", 27, 79): full[79]}
-        with self.assertRaises(ValueError):
-            # twice the table's step lies outside SCALE_RANGE
-            bench.step_scales(points, t)
-
     def test_committed_tables_fall_with_the_level(self):
         for corner in ("tt", "ss", "ff"):
             table = bench.fit.read_table(bench.committed_table(corner))
-            t = bench.nominal_transfer27(table)
-            self.assertTrue(all(t[i] > t[i + 1] for i in range(127)), corner)
+            for temp in bench.fit.STEP_TEMPS:
+                t = [bench.fit.nominal_offset_mv(table, i, temp) for i in range(128)]
+                self.assertTrue(all(t[i] > t[i + 1] for i in range(127)), (corner, temp))
 
 
 class Sparse(unittest.TestCase):
@@ -162,6 +356,10 @@ class Sparse(unittest.TestCase):
 
     def test_none_gives_no_table(self):
         self.assertEqual(bench.parse_sparse(SAMPLE_LOG), {})
+
+    def test_level_not_whole_fails(self):
+        with self.assertRaises(ValueError):
+            bench.parse_sparse(NOMINAL_LOG.replace("sparse 27 0 ", "sparse 27 0.5 "))
 
     def test_garbled_fails(self):
         with self.assertRaises(ValueError):
@@ -315,6 +513,225 @@ class Delays(unittest.TestCase):
         t, vd, out = wave(True, [T_IN[True] + RISE_NS * 1e-9])
         with self.assertRaises(ValueError):
             bench.edge_delay(t, [abs(v) for v in vd], out, HALF, True)
+
+# ---------------------------------------------------------------- decks
+def deck_list(name, variable):
+    """The words of `set VARIABLE = ( ... )` in benches/model_NAME.sp."""
+    with open(bench.DECKS[name]) as f:
+        found = re.findall(r"(?m)^set %s = \(([^)]*)\)" % variable, f.read())
+    if len(found) != 1:
+        raise AssertionError("%s: set %s found %d times" % (name, variable, len(found)))
+    return tuple(int(w) for w in found[0].split())
+
+
+class Decks(unittest.TestCase):
+
+    def test_deck_lists_are_the_benchs(self):
+        self.assertEqual(deck_list("sample", "series_mv"), bench.SERIES_MV)
+        self.assertEqual(deck_list("sample", "temps"), bench.TRIM_TEMPS)
+        self.assertEqual(deck_list("sample", "untrimmed_temps"), bench.UNTRIMMED_TEMPS)
+        self.assertEqual(deck_list("sample", "side_levels"), bench.SIDE_LEVELS)
+        self.assertEqual(deck_list("nominal", "temps"), bench.fit.STEP_TEMPS)
+        self.assertEqual(deck_list("sample", "far_levels"), bench.FAR_LEVELS)
+        self.assertEqual(deck_list("nominal", "levels"), bench.fit.SPARSE_LEVELS)
+        self.assertEqual(deck_list("delay", "overdrives_mv"), bench.OVERDRIVES_MV)
+
+    def test_compose_order(self):
+        for name in ("sample", "nominal", "dac", "delay"):
+            with open(bench.DECKS[name]) as f:
+                text = f.read()
+            nominal = name != "sample"
+            params = {"source_v": "0.431234"} if name == "dac" else None
+            out = bench.compose(text, "/run/header.spice", "/run/cells.spice", nominal, params)
+            lines = out.splitlines()
+            with self.subTest(name):
+                self.assertEqual(lines[0], text.splitlines()[0])
+                self.assertTrue(lines[0].lower().startswith("model bench: %s deck" % name))
+                head = [".include /run/header.spice"] + [".param MC_MM_SWITCH=0"] * nominal + \
+                       [".include %s" % bench.HD_CELLS, ".include /run/cells.spice"]
+                self.assertEqual(lines[1:1 + len(head)], head)
+                self.assertNotIn("$ROOT", out)
+                self.assertEqual(out.count("MC_MM_SWITCH"), int(nominal))
+                self.assertTrue(out.rstrip().endswith(".end"))
+                if name != "dac":
+                    # the fixture read in, its own includes resolved
+                    self.assertIn("xdut vdd 0 inp inn vcm", out)
+                    self.assertIn(".include %s/cells/docslice.spice" % bench.ROOT, out)
+
+    def test_dac_source_set(self):
+        with open(bench.DECKS["dac"]) as f:
+            out = bench.compose(f.read(), "h", "n", True, {"source_v": "0.431234"})
+        self.assertEqual(re.findall(r"(?m)^\.param source_v=.*$", out), [".param source_v=0.431234"])
+
+    def test_set_param(self):
+        text = "t\n.param cm=1.0\n.param x = 3\n"
+        self.assertEqual(bench.set_param(text, "x", "4"), "t\n.param cm=1.0\n.param x=4\n")
+        for name in ("y", "c"):
+            with self.subTest(name), self.assertRaises(ValueError):
+                bench.set_param(text, name, "1")
+        with self.assertRaises(ValueError):
+            bench.set_param(text + ".param x=5\n", "x", "1")
+
+
+class Solvers(unittest.TestCase):
+    """Each deck on KLU first, once more on Sparse where KLU falls back on
+    the transient op or fails its checks."""
+    FALLBACK = "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+    def runs(self, logs, validate, result=None):
+        calls = []
+
+        def run_once(folder, name, text):
+            calls.append((name, re.findall(r"(?m)^set solver = (\S+)$", text)))
+            return logs[len(calls) - 1]
+        saved = bench.run_once
+        bench.run_once = run_once
+        try:
+            out = bench.run_deck("/nowhere", "sample", "h", "n", False, validate=validate)
+            if result is not None:
+                result.append(out)
+        finally:
+            bench.run_once = saved
+        return calls
+
+    @staticmethod
+    def check(log):
+        if "bad" in log:
+            raise ValueError("servo check missed")
+        return log.count("point")
+
+    def test_klu_alone_when_clean(self):
+        got = []
+        calls = self.runs(["point\n", "unused"], self.check, got)
+        self.assertEqual(calls, [("sample", ["klu"])])
+        self.assertEqual(got[0][1], 1)
+
+    def test_fallback_runs_sparse(self):
+        got = []
+        calls = self.runs([self.FALLBACK + "point\n", "point\npoint\n"], self.check, got)
+        self.assertEqual(calls, [("sample", ["klu"]), ("sample_sparse", ["sparse"])])
+        self.assertEqual(got[0][1], 2)
+
+    def test_failed_check_runs_sparse(self):
+        calls = self.runs(["bad\n", "point\n"], self.check)
+        self.assertEqual([c[1] for c in calls], [["klu"], ["sparse"]])
+
+    def test_sparse_must_pass(self):
+        with self.assertRaises(ValueError):
+            self.runs(["bad\n", "bad\n"], self.check)
+        with self.assertRaises(ValueError):
+            self.runs([self.FALLBACK, "bad\n" + self.FALLBACK], self.check)
+
+    def test_sparse_fallback_with_passing_checks_is_kept(self):
+        got = []
+        self.runs([self.FALLBACK, self.FALLBACK + "point\n"], self.check, got)
+        self.assertEqual(got[0][1], 1)
+
+    def test_every_deck_names_its_solver(self):
+        for name in bench.DECKS:
+            with open(bench.DECKS[name]) as f:
+                text = f.read()
+            with self.subTest(name):
+                self.assertEqual(re.findall(r"(?m)^set solver = (\S+)$", text), ["klu"])
+                self.assertEqual(re.findall(r"(?m)^option \$solver$", text), ["option $solver"])
+                out = bench.compose(text, "h", "n", True, {"source_v": "0.4"} if name == "dac" else None,
+                                    "sparse")
+                self.assertEqual(re.findall(r"(?m)^set solver = (\S+)$", out), ["sparse"])
+
+
+# ---------------------------------------------------------------- delay files
+class DelayFiles(unittest.TestCase):
+
+    def write(self, folder, swap=None):
+        for vod in bench.OVERDRIVES_MV:
+            for edge, rising in (("rise", True), ("fall", False)):
+                wave_rising = (not rising) if vod == swap else rising
+                t, vd, out = wave(wave_rising, [T_IN[wave_rising] + (RISE_NS if wave_rising else FALL_NS) * 1e-9])
+                with open(os.path.join(folder, "delay_%d_%s.txt" % (vod, edge)), "w") as f:
+                    for x, a, b in zip(t, vd, out):
+                        f.write(" %.9e %.9e %.9e %.9e\n" % (x, a, x, b))
+
+    def test_known(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder)
+            delays = bench.read_delays(folder)
+        self.assertEqual(sorted(delays), list(bench.OVERDRIVES_MV))
+        for vod, (rise, fall) in delays.items():
+            self.assertAlmostEqual(rise, RISE_NS, delta=1e-6)
+            self.assertAlmostEqual(fall, FALL_NS, delta=1e-6)
+
+    def test_swapped_edge_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, swap=10)
+            with self.assertRaises(ValueError):
+                bench.read_delays(folder)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder)
+            os.remove(os.path.join(folder, "delay_20_fall.txt"))
+            with self.assertRaises(OSError):
+                bench.read_delays(folder)
+
+
+# ---------------------------------------------------------------- model in Icarus
+class ModelCheck(unittest.TestCase):
+    """tb/model_check.sv with the test table against model/fit.py's equations."""
+    PARAMS = os.path.join(CASES, "params_good.txt")
+    UNTRIMMED = {-40: 3.1, 27: 2.5, 125: 1.7}
+    STEP = {"scales": ((0.9, 0.85, 0.95, 1.05), (1.1, 1.2, 1.15, 0.97)),
+            "cold": (0.98, 1.03), "hot": (1.02, 0.96)}
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.vvp = bench.compile_model(cls.folder.name, cls.PARAMS)
+        cls.table = bench.fit.read_table(cls.PARAMS)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_five_temperatures_known(self):
+        for level in (0, 5, 16, 30, 32, 48, 60, 63, 64, 70, 79, 97, 111, 120, 127):
+            got = bench.run_model(self.vvp, self.UNTRIMMED, level, self.STEP)
+            self.assertEqual(sorted(got), sorted(bench.TRIM_TEMPS))
+            for temp in bench.TRIM_TEMPS:
+                want = bench.fit.offset_mv(self.table, level, temp, self.UNTRIMMED, self.STEP)
+                self.assertAlmostEqual(got[temp], want, delta=2e-6, msg=(level, temp))
+
+    def test_hand_values(self):
+        # level 30 lies 2 levels beyond code -31 (level 32): 0.9 from the
+        # centre to level 48, 0.85 to 32, 0.95 beyond
+        got = bench.run_model(self.vvp, self.UNTRIMMED, 30, self.STEP)
+        s, e = self.table["step_mv"], self.table["deviation"]
+        trim = (0.9 * (s * (48 - 63.5) + e[48]) + 0.85 * (s * (32 - 48) + e[32] - e[48])
+                + 0.95 * (s * (30 - 32) + e[30] - e[32]))
+        self.assertAlmostEqual(got[27], 2.5 - trim, delta=2e-6)
+        # the temperature ratio of the negative side at -40 C
+        plain = dict(self.STEP, cold=(1.0, 1.0), hot=(1.0, 1.0))
+        flat = bench.run_model(self.vvp, self.UNTRIMMED, 30, plain)
+        self.assertAlmostEqual((3.1 - got[-40]) / (3.1 - flat[-40]), 0.98, delta=1e-5)
+        # the untrimmed offset's parabola gives 0 and 85 C
+        uniform = {"scales": (ONES, ONES), "cold": (1.0, 1.0), "hot": (1.0, 1.0)}
+        flat = bench.run_model(self.vvp, {-40: 1.0, 27: 1.0, 125: 1.0}, 64, uniform)
+        line = bench.run_model(self.vvp, {-40: -0.67, 27: 0.0, 125: 0.98}, 64, uniform)
+        for temp in bench.TRIM_TEMPS:
+            trim = bench.fit.trim_mv(self.table, 64, temp)
+            self.assertAlmostEqual(flat[temp], 1.0 - trim, delta=2e-6)
+            self.assertAlmostEqual(line[temp], 0.01 * (temp - 27) - trim, delta=2e-6)
+
+    def test_garbled_output_fails(self):
+        good = "\n".join("model_offset_mv %d 0.5" % t for t in bench.TRIM_TEMPS)
+        self.assertEqual(bench.parse_model(good), {t: 0.5 for t in bench.TRIM_TEMPS})
+        for text in (good.replace("model_offset_mv 85 0.5\n", ""),
+                     good + "\nmodel_offset_mv 85 0.5",
+                     good.replace("model_offset_mv 85 0.5", "model_offset_mv 85"),
+                     good.replace("model_offset_mv 85 0.5", "model_offset_mv 85 x"),
+                     good.replace("model_offset_mv 85 0.5", "model_offset_mv 86 0.5")):
+            with self.subTest(text), self.assertRaises(ValueError):
+                bench.parse_model(text)
+
 
 if __name__ == "__main__":
     unittest.main()

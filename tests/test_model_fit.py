@@ -13,15 +13,15 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import fit  # noqa: E402
 
 # known answer
-S27, A1, A2 = 0.4, -2e-4, 3e-6
-CENTRES = {-40: 0.42, 27: -0.13, 125: -0.87}
+S27, A1, A2, A3, A4 = 0.4, -2e-4, 3e-6, -4e-8, 2e-10
+CENTRES = {-40: 0.42, 0: 0.1, 27: -0.13, 85: -0.5, 125: -0.87}
 RISE_T0, RISE_Q, FALL_T0, FALL_Q = 4.0, 2.5, 5.0, 1.2
 SETTLE_NS = 400.0
 
 
 def step(temp):
     x = temp - 27
-    return S27 * (1 + A1 * x + A2 * x * x)
+    return S27 * (1 + A1 * x + A2 * x ** 2 + A3 * x ** 3 + A4 * x ** 4)
 
 
 def bend(u):
@@ -40,7 +40,7 @@ def offset(i, temp):
 
 def transfer():
     out = {27: {i: offset(i, 27) for i in range(fit.LEVELS)}}
-    for temp in (-40, 125):
+    for temp in (-40, 0, 85, 125):
         out[temp] = {i: offset(i, temp) for i in fit.SPARSE_LEVELS}
     return out
 
@@ -72,6 +72,8 @@ class Fit(unittest.TestCase):
         self.assertClose(table["step_mv"], S27, label="step")
         self.assertClose(table["step_tc1"], A1, rel=1e-6, label="tc1")
         self.assertClose(table["step_tc2"], A2, rel=1e-6, label="tc2")
+        self.assertClose(table["step_tc3"], A3, rel=1e-6, label="tc3")
+        self.assertClose(table["step_tc4"], A4, rel=1e-6, label="tc4")
 
     def test_centres(self):
         table = known_table()
@@ -97,10 +99,65 @@ class Fit(unittest.TestCase):
 
     def test_model_equations_give_back_the_table(self):
         table = known_table()
-        for temp in fit.TEMPS:
+        for temp in fit.STEP_TEMPS + (-20, 50, 110):
             self.assertAlmostEqual(fit.step_at(table, temp), step(temp), delta=1e-12)
         for i, value in transfer()[27].items():
             self.assertAlmostEqual(fit.nominal_offset_mv(table, i, 27), value, delta=1e-9)
+
+    def test_sample_offset_known(self):
+        table = known_table()
+        untrimmed = {-40: 2.0, 27: 1.0, 125: 0.5}
+
+        def trim(level, temp):
+            return step(temp) * (level - fit.CENTRE) + step(temp) / S27 * deviation(level)
+        neg, pos, cold, hot = (0.9, 0.95, 1.05, 1.1), (1.2, 1.25, 1.15, 1.3), (0.98, 1.03), (1.01, 0.97)
+        sample = {"scales": (neg, pos), "cold": cold, "hot": hot}
+        # by hand: the segments from the centre to the level, each its own scale
+        hand = {
+            63: lambda T: neg[0] * trim(63, T),
+            48: lambda T: neg[0] * trim(48, T),
+            40: lambda T: neg[0] * trim(48, T) + neg[1] * (trim(40, T) - trim(48, T)),
+            20: lambda T: (neg[0] * trim(48, T) + neg[1] * (trim(32, T) - trim(48, T))
+                           + neg[2] * (trim(20, T) - trim(32, T))),
+            5: lambda T: (neg[0] * trim(48, T) + neg[1] * (trim(32, T) - trim(48, T))
+                          + neg[2] * (trim(16, T) - trim(32, T)) + neg[3] * (trim(5, T) - trim(16, T))),
+            0: lambda T: (neg[0] * trim(48, T) + neg[1] * (trim(32, T) - trim(48, T))
+                          + neg[2] * (trim(16, T) - trim(32, T)) + neg[3] * (trim(0, T) - trim(16, T))),
+            64: lambda T: pos[0] * trim(64, T),
+            79: lambda T: pos[0] * trim(79, T),
+            90: lambda T: pos[0] * trim(79, T) + pos[1] * (trim(90, T) - trim(79, T)),
+            111: lambda T: (pos[0] * trim(79, T) + pos[1] * (trim(95, T) - trim(79, T))
+                            + pos[2] * (trim(111, T) - trim(95, T))),
+            127: lambda T: (pos[0] * trim(79, T) + pos[1] * (trim(95, T) - trim(79, T))
+                            + pos[2] * (trim(111, T) - trim(95, T)) + pos[3] * (trim(127, T) - trim(111, T))),
+        }
+        for level, by_hand in hand.items():
+            side = 0 if level < 64 else 1
+            for temp in (-40, 0, 27, 85, 125):
+                u = fit.parabola(2.0, 1.0, 0.5, temp)
+                ratio = fit.parabola(cold[side], 1.0, hot[side], temp)
+                self.assertAlmostEqual(fit.offset_mv(table, level, temp, untrimmed, sample),
+                                       u - ratio * by_hand(temp), delta=1e-9, msg=(level, temp))
+                # one scale on every segment, no temperature ratio
+                uniform = {"scales": ((neg[0],) * 4, (pos[0],) * 4)}
+                self.assertAlmostEqual(fit.offset_mv(table, level, temp, untrimmed, uniform),
+                                       u - (neg, pos)[side][0] * trim(level, temp), delta=1e-9)
+        # the temperature ratios hold at -40 and 125 C, 1 at 27 C
+        plain = {"scales": (neg, pos)}
+        for level, side in ((20, 0), (100, 1)):
+            for temp, want in ((-40, cold[side]), (27, 1.0), (125, hot[side])):
+                self.assertAlmostEqual(fit.sample_trim_mv(table, level, temp, sample)
+                                       / fit.sample_trim_mv(table, level, temp, plain), want, places=12)
+        # the parabola through the three untrimmed offsets
+        self.assertAlmostEqual(fit.parabola(2.0, 1.0, 0.5, 27), 1.0, places=12)
+        self.assertAlmostEqual(fit.parabola(-0.67, 0.0, 0.98, 85), 0.58, places=12)
+        self.assertAlmostEqual(fit.parabola(-0.67, 0.0, 0.98, 0), -0.27, places=12)
+        # the nominal circuit is a sample with the table's own offsets and step
+        nominal = {-40: table["nominal_cold_mv"], 27: table["nominal_room_mv"],
+                   125: table["nominal_hot_mv"]}
+        for level in (0, 40, 63, 64, 127):
+            self.assertAlmostEqual(fit.offset_mv(table, level, 85, nominal),
+                                   fit.nominal_offset_mv(table, level, 85), places=12)
 
     def test_fewer_than_three_overdrives_fails(self):
         with self.assertRaises(ValueError):
@@ -151,7 +208,7 @@ class TransferFromDac(unittest.TestCase):
 class Tables(unittest.TestCase):
 
     def sparse(self):
-        return {t: {i: offset(i, t) for i in fit.SPARSE_LEVELS} for t in fit.TEMPS}
+        return {t: {i: offset(i, t) for i in fit.SPARSE_LEVELS} for t in fit.STEP_TEMPS}
 
     def test_known(self):
         row27 = [offset(i, 27) for i in range(fit.LEVELS)]
@@ -162,7 +219,7 @@ class Tables(unittest.TestCase):
 
     def test_missing_sparse_level_fails(self):
         row27 = [offset(i, 27) for i in range(fit.LEVELS)]
-        for temp in (-40, 125):
+        for temp in (-40, 0, 85, 125):
             sparse = self.sparse()
             del sparse[temp][9]
             with self.subTest(temp=temp), self.assertRaises(ValueError):
@@ -200,12 +257,12 @@ class TableFile(unittest.TestCase):
 
     def test_bad_cases_fail(self):
         # each differs from params_good.txt in one line
-        for name, reason in (("params_garbled.txt", ":12: unparsed line"),
-                             ("params_unknown_key.txt", ":5: unknown key step_tc3"),
+        for name, reason in (("params_garbled.txt", ":14: unparsed line"),
+                             ("params_unknown_key.txt", ":5: unknown key step_tc5"),
                              ("params_missing_key.txt", r"values missing \(nominal_hot_mv\)"),
                              ("params_missing_deviation.txt", r"values missing \(deviation\)"),
                              ("params_nan.txt", ":3: value not finite"),
-                             ("params_inf.txt", ":19: value not finite")):
+                             ("params_inf.txt", ":21: value not finite")):
             with self.subTest(name), self.assertRaisesRegex(ValueError, reason):
                 fit.read_table(os.path.join(CASES, name))
 
@@ -237,18 +294,25 @@ class Compare(unittest.TestCase):
             def edit(t):
                 t["step_mv"] *= 1 + sign * 0.02
             moved = self.moved(edit)
-            self.assertEqual(len(moved), 3, moved)
+            self.assertEqual(len(moved), 5, moved)
             self.assertTrue(all(m.startswith("step at") for m in moved), moved)
 
             def small(t):
                 t["step_mv"] *= 1 + sign * 0.005
             self.assertEqual(self.moved(small), [])
 
-            # tc2 alone moves the ends, not 27 C
+            # tc2 alone moves the far temperatures: 4e-6 (T - 27)^2 is 1.3 %
+            # at 85 C and 0.3 % at 0 C
             def ends(t):
                 t["step_tc2"] += sign * 4e-6
             moved = self.moved(ends)
-            self.assertEqual(sorted(m.split(" ")[2] for m in moved), ["-40", "125"], moved)
+            self.assertEqual(sorted(m.split(" ")[2] for m in moved), ["-40", "125", "85"], moved)
+
+            # tc4 alone: 2e-9 (T - 27)^4 is 18 % at 125 C, 3.6 % at 85 C, 0.1 % at 0 C
+            def quartic(t):
+                t["step_tc4"] += sign * 2e-9
+            moved = self.moved(quartic)
+            self.assertEqual(sorted(m.split(" ")[2] for m in moved), ["-40", "125", "85"], moved)
 
     def test_offset(self):
         for key in ("nominal_cold_mv", "nominal_room_mv", "nominal_hot_mv"):

@@ -52,6 +52,17 @@ class Curves(unittest.TestCase):
         lines = plots.drift_lines({"tt sample 1": [0.1]}, {"tt sample 1": [-0.7, 0.9]})
         self.assertEqual(lines["tt sample 1"], [-0.7, 0.1, 0.9])
 
+    def test_model_cases_in_order(self):
+        values = [float(k) for k in range(15)]
+        cases = plots.model_cases(values)
+        self.assertEqual(cases[0], [0.0, 1.0, 2.0, 3.0, 4.0])
+        self.assertEqual(cases[12], [5.0, 6.0, 7.0, 8.0, 9.0])
+        self.assertEqual(cases[-12], [10.0, 11.0, 12.0, 13.0, 14.0])
+
+    def test_model_cases_wrong_count(self):
+        with self.assertRaises(plots.Unfit):
+            plots.model_cases([0.1] * 9)
+
     def test_delay_rise_then_fall(self):
         values = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
         rise, fall = plots.delay_curves(values)
@@ -99,7 +110,7 @@ class Script(unittest.TestCase):
         self.fails(os.path.join(CASES, "no_such_values.csv"), "no file")
 
     def test_missing_row(self):
-        self.fails(os.path.join(CASES, "values_missing_row.csv"), "no row model_agreement")
+        self.fails(os.path.join(CASES, "values_missing_row.csv"), "no row model_agreement_all")
 
     def test_wrong_count(self):
         self.fails(os.path.join(CASES, "values_wrong_count.csv"), "drift at ss sample 4 holds 3 values, expected 2")
@@ -126,8 +137,8 @@ class Script(unittest.TestCase):
 
     def test_nan_value(self):
         def spoil(lines):
-            index = [i for i, line in enumerate(lines) if line.startswith("model_agreement,ss sample 2,")][1]
-            return lines[:index] + ["model_agreement,ss sample 2,nan,mV,configured"] + lines[index + 1:]
+            index = [i for i, line in enumerate(lines) if line.startswith("model_agreement_all,ss sample 2,")][1]
+            return lines[:index] + ["model_agreement_all,ss sample 2,nan,mV,configured"] + lines[index + 1:]
         self.fails_edited(spoil, "is not finite")
 
     def test_delay_missing_corner(self):

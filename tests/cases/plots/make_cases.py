@@ -70,10 +70,11 @@ def good_rows():
             values += ["%.4f" % (rise50 * scale), "%.4f" % (fall50 * scale)]
         rows += [("delay_overdrive", corner, value, "ns", "configured") for value in values]
     for c, corner in enumerate(CORNERS):
-        for n in range(1, 4):
+        for n in range(1, 5):
             where = "%s sample %d" % (corner, n)
-            errors = [0.12 * spread(n, c + 3) + 0.03 * t for t in (-1, 0, 1)]
-            rows += [("model_agreement", where, "%.4f" % error, "mV", "configured") for error in errors]
+            errors = [0.12 * spread(n, c + 3) + 0.03 * t + 0.011 * k
+                      for k in (0, 1, -1) for t in (-1, -0.4, 0, 0.6, 1)]
+            rows += [("model_agreement_all", where, "%.4f" % error, "mV", "configured") for error in errors]
     return rows
 
 
@@ -93,7 +94,7 @@ def main():
         seen[key].append(value)
     write("values_good.csv", rows)
     # ---- broken copies
-    write("values_missing_row.csv", [row for row in rows if row[0] != "model_agreement"])
+    write("values_missing_row.csv", [row for row in rows if row[0] != "model_agreement_all"])
     extra = [i for i, row in enumerate(rows) if row[:2] == ("drift", "ss sample 4")][-1]
     write("values_wrong_count.csv", rows[:extra + 1] + [("drift", "ss sample 4", "0.123456", "mV", "configured")] + rows[extra + 1:])
     garbled = [i for i, row in enumerate(rows) if row[:2] == ("trim_transfer", "ff")][40]

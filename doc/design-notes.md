@@ -391,6 +391,37 @@ the next revision's benches must stay well inside 30 minutes (the trim
 bench's 256 check points and the model's delay transients are what is
 left to shorten).
 
+### 1.29 CI time with the trim against the supply and the large codes
+The supply's row (trimsupply bench) and the large codes in the model bench
+add simulations to a CI that was 25.6 to 28.6 minutes long (1.28). Every
+open-loop servo check point falls back on true gmin stepping (2 to 4 s at
+tt, up to 16 s at ss -40 C with the machine busy), and a DC sweep does not
+continue from its previous point here: each point runs its own gmin
+stepping. So the time goes with the number of points, and:
+
+- trim bench: the servo is checked at 18 of the 128 levels (every eighth,
+  the centre levels 63 and 64, and 127) rather than at all of them. The
+  check exists for a servo that holds the wrong node (1.16), an error that
+  shows at every level; the steps between checked levels are judged by the
+  trim_step and trim_monotonic rows. At tt the bench took 6.7 minutes alone
+  (it took 13.2 minutes in run H with every core busy).
+- trimsupply bench: two DC sweeps for each temperature and common mode
+  (the supply and levels 0 and 127, then the supply at level 64), and the
+  servo checked at three of the nine points (both supply ends at level
+  127, 1.8 V at level 0): 3.4 minutes for the three corners (8.8
+  CPU-minutes). The checks as DC sweeps of the supply, with the inputs on a
+  quadratic through the three trips, took 90 % of the time of the same
+  checks as operating points, and were not kept. A level of 63.5 read as 64
+  (to put the three levels in one sweep) made every point of every sweep
+  fall back on true gmin stepping, and was not kept either.
+- delay bench: the row dr2_single_transition reads the delay row's runs at
+  -40 and 125 C at every corner rather than runs at each corner's own
+  temperature; tt at 27 C is no longer run, and the three runs that served
+  only that row (about 8 CPU-minutes) are gone.
+- The cascoded string sink's first bias (design notes 2.9) made every
+  operating point fall back on true gmin stepping, which would have slowed
+  every DC bench; it was replaced before any sign-off run.
+
 ## 2. Limits missed and their attempts
 
 ### 2.1 Trim step over temperature (DR5, own row, limit +-5 %)
@@ -855,6 +886,84 @@ benches (1.28); run E's figures equal run F's to the printed digit. The
 larger step moved the CM shift and the model's worst comparison up
 (0.157 mV for ss sample 1 at -40 C, against 0.3 mV). The DAC's settling
 is the cost of the capacitor at Gt (2.7).
+
+### 2.9 The trim against the supply (own row trim_supply, limit 0.2 mV)
+A part is trimmed once at 1.8 V and 27 C. The trimmed offset at full-scale
+code then moved by 0.77 mV at 1.62 V and 0.69 mV at 1.98 V (tt, 27 C, CM
+1.0 V, code +63, offset servo, extracted core, local deck of the landed
+circuit of run F): 2.9 % of the trim for 0.18 V.
+
+By hand. At code c the offset is the shunts' current difference over the
+pair's transconductance, offset ~ dI_sh(c) / gm1, with dI_sh growing with
+c x delta (delta = I_R x R_u) and with the shunts' common current, which
+sits 63.5 delta above the replica's I_R / 4. So
+  d ln(offset) / d vdd = k_R x d ln(I_R) / d vdd + lambda_sh - d ln(gm1) / d vdd
+with k_R ~ 1.85 (the shunts' common current rises 2.3 % for 1.17 % of
+I_R, operating points), and the preamp's drains D = vdd - Vsg3 + Vgs_f
+moving with vdd one for one. Output conductances at their operating points
+(tt, 27 C, gds / I): the string diode's sink 4.6 %/V (nfet L = 6, its drain
+at ps = vdd - 1.08 V), the string source 2.0 %/V (pfet 40/4 at Vsd = vdd -
+Gt, 0.3 to 0.5 V, against its diode's fixed Vsg), the shunt units 3.5 %/V
+(1/4 at D - S), the pair's gm at fixed current -1.7 %/V. Sum: 1.85 x (4.6 +
+2.0) + 3.5 + 1.7 = 17.4 %/V, 3.1 % for 0.18 V, 0.80 mV at 25.5 mV (the deck
+gave 0.77). With an ideal I_R the deck gives 0.228 and 0.204 mV: the
+preamp's own part (shunts' and pair's output conductance), above the limit
+by itself.
+
+Headroom. The string source has vdd - Gt = 0.22 V at 1.62 V and CM 1.1 V
+(ss; dac header), no room for a cascode (two saturation voltages of about
+0.1 V plus margin). A wide-swing reference that holds the diode's drain at
+Gt needs the mirror's Vsg above vdd - Gt + Vdsat at 1.98 V and CM 0.9 V
+(0.89 V at ff 125 C) while its Vdsat stays under about 0.2 V at ss -40 C,
+which no single pfet_01v8 sizing gives; a regulated (amplifier) mirror
+would. The sink has room: ps - vss is 0.42 V at ss -40 C 1.62 V.
+
+Landed: the sink cascoded (8.5/6 under an 8.3/1 cascode whose gate nc is a
+0.5/20 diode at 0.26 uA, fed through its own pfet diode from an nb sink):
+the sink's current moves 0.01 % for 0.18 V (was 0.8 %), its drain ys at
+0.20 V (ss -40 C) to 0.28 V (ff 125 C). nc was first fed from a copy of the
+string diode: nc, the cascode, the sink and the string diode then closed a
+loop with a second state at zero current, and every operating point of the
+whole circuit fell back from dynamic to true gmin stepping (157 of 164 in
+the trim bench at tt, against none before), which took the bench from about
+13 to 17 minutes with 110 fewer check points. With nc on its own branch
+(+0.26 uA) the dynamic stepping completes again. Under the cascode an L = 8 sink (10.7/8) took DR5 from
+0.82..2.56 % to -0.25..3.53 %: the old sink's drain followed ps = vdd -
+Vsg, which falls at cold, and so gave I_R a tempco of its own; L = 6 under
+the cascode puts DR5 at 1.27..2.15 % (lsb bench, tt, ss, ff). DR7 753.5 ns
+(was 755), saturation margin 0.104 V (the string source at ss 125 C, as
+before), sat bench with the cascode and nc's source added.
+
+Attempts (local decks, tt, 27 C, CM 1.0 V, offset at code +63 at 1.62 and
+1.98 V less that at 1.8 V; schematic core unless said):
+
+| attempt | change | 1.62 V | 1.98 V |
+|---|---|---|---|
+| - | run F's circuit (extracted core) | +0.769 | -0.685 |
+| - | run F's circuit | +0.774 | -0.688 |
+| diagnosis | ideal I_R | +0.228 | -0.204 |
+| 1 | sink cascoded, nc a 0.42/8 diode (ys 0.16 V) | +0.384 | -0.308 |
+| 2 | 1, and shunt and replica units 2/8 in place of 1/4 | +0.326 | -0.265 |
+| 3 | 2, and lvt cascodes 20/0.5 between the pair and shunt drains and D, gates on Gt (a new preamp port) | +0.222 | -0.163 |
+| - | sink 8.5/6 cascoded, nc a 0.5/20 diode fed from the string diode (ys 0.25 V) | +0.397 | -0.313 |
+| landed | sink 8.5/6 cascoded, nc a 0.5/20 diode on its own branch (ys 0.25 V) | +0.402 | -0.318 |
+| landed | the same, extracted core | +0.394 | -0.312 |
+
+The trimsupply bench (`signoff sim signoff/docslice.toml trimsupply --corner
+tt,ss,ff`, extracted core, 36 changes a corner): run F's circuit at ss gave
+-1.078 to +1.178 mV; the landed circuit gives -0.472 to +0.624 mV at tt,
+-0.601 to +0.760 mV at ss and -0.357 to +0.523 mV at ff, the largest at CM
+1.1 V and 1.62 V (ss, 125 C, code +63: +0.760 mV). The bench takes 3.4
+minutes for the three corners (8.8 CPU-minutes).
+
+Attempt 3 holds the pair's and shunts' drains against the supply and
+leaves the string source's part, about 0.17 mV; its shunts kept only 0.2 V
+of Vds. Attempts 2 and 3 change the drawn core and were not carried
+further. The row stays unmet and is listed in signoff/pending with the
+trimsupply bench's worst figure; what is left is the string source's output
+conductance near the edge of saturation at 1.62 V and CM 1.1 V (the worst
+cases are all at CM 1.1 V) and the preamp's own part: a regulated mirror
+for the source and a cascode at D are the next revision's levers.
 
 ## 3. Corner crossings
 
