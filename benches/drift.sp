@@ -18,6 +18,8 @@ drift bench: trim at 27 C by the SAR's rule, offset at -40 and 125 C
 * never converged on the whole circuit, and skipping it took a quarter
 * off each point (design notes 1.28)
 option noopiter
+* KLU: the same figures as Sparse to 0.000003 mV (design notes 1.29)
+option klu
 option temp = 27
 op
 let vd = v(vdd)

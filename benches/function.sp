@@ -90,6 +90,9 @@ aread  [s6 s5 s4 s3 s2 s1 s0 p2 p1 p0] [r6 r5 r4 r3 r2 r1 r0 q2 q1 q0] dbr
 .control
 * steps of at most 40 ns (20 ns moved no offset by more than 0.003 mV, design
 * notes 1.28); the clock's edges and out's edges set their own
+* KLU: the same offsets and codes as Sparse, in about two thirds of the time
+* (design notes 1.29)
+option klu
 tran 10n 52u 0 40n
 
 * ---------------------------------------------------------------- levels

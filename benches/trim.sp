@@ -24,6 +24,9 @@ trim bench: offset at each of the 128 levels of the trim code
 * never converged on the whole circuit, and skipping it took a quarter
 * off each point (design notes 1.28)
 option noopiter
+* KLU: the same figures as Sparse to 0.000003 mV, in about two thirds of
+* the time (design notes 1.29)
+option klu
 alter vkserv dc = 1
 dc vlvl 0 127 1
 set dcplot = "$curplot"

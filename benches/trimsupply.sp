@@ -27,6 +27,9 @@ trim-supply bench: the offset at a fixed code against the supply
 .control
 * operating points go straight to gmin stepping (design notes 1.28)
 option noopiter
+* KLU: the same figures as Sparse to 0.000003 mV, in about two thirds of
+* the time (design notes 1.29)
+option klu
 set nbad = 0
 set nchk = 0
 foreach tc -40 27 125

@@ -6,11 +6,8 @@ The plan was reviewed before any circuit existed (DR1 to DR7), a second
 review of the plan added R2.1 to R2.3, and a review of the first whole
 circuit on the schematic added R3.1 to R3.9; R4.1 was found while probing
 the delay of the damped versions of R3.4, and a review of the drawn core
-and the completed specification added R5.1 to R5.6. R5.2 (the model's
-comparison on small codes: the model now takes each sample's own step, but
-the forced large codes and the comparisons at 0 and 85 C are not built),
-R5.4 (noise, voted decisions and hysteresis) and R5.5 (the trim against the
-supply) are not mended yet and are not in this table. Each row gives the failing
+and the completed specification added R5.1 to R5.6. R5.4 (noise, voted
+decisions and hysteresis) is not mended yet and is not in this table. Each row gives the failing
 case, its severity, the fix, the run that covers it and its state. The
 state is that of the ``.ci/run`` of this revision (``signoff run
 signoff/docslice.toml``, schematic figures unless the row says extracted);
@@ -211,6 +208,21 @@ rows still open are listed with their figures in ``signoff/pending``.
      - core bench (own row core_overshoot, locked core_loop_overshoot of the
        drawn core); delay bench (locked delay rows)
      - met
+   * - R5.2
+     - the model's agreement row compared samples with codes +1 to +4 at
+       the three temperatures through which the model's parabolas pass, so
+       it saw only the step's error times a small code; on the schematic at
+       tt a sample at code +18 gave model 0.608 mV against 0.271 mV
+     - high
+     - the model bench's sample deck trims each sample with 12 mV of each
+       sign in series (codes to -63) and compares at 0 and 85 C as well;
+       the model scales the nominal transfer by the sample's own step in
+       four segments a sign and by its step ratio at -40 and 125 C, and
+       fits the nominal step through five temperatures (design notes 1.30)
+     - model bench (locked model_agreement, own rows model_agreement_all
+       on four samples and drift_large_code)
+     - model_agreement met (0.096 mV); drift_large_code open, one case
+       beyond the trim's reach (design notes 2.10)
    * - R5.3
      - the delay's worst corner, slow and hot at low supply, was never run:
        ss 125 C 1.62 V, res and cap high, extracted core, 8.65 ns against the
@@ -226,6 +238,17 @@ rows still open are listed with their figures in ``signoff/pending``.
        (design notes, section 3)
      - met at every corner and crossing (9.60 ns at ff_res_high, 125 C);
        stretch (5 ns) missed
+   * - R5.5
+     - the trim follows the supply: tt, 27 C, code +63, the trimmed offset
+       moved 0.7 mV from 1.8 to 1.62 V; the string diode's sink and the
+       string source see the supply, and so do the preamp's drains
+     - high
+     - the string diode's sink cascoded, its cascode gate on its own
+       branch (design notes 2.9); the string source (0.22 V of Vsd at 1.62
+       V, CM 1.1 V) and the preamp's own output conductance are left, with
+       three recorded attempts
+     - trimsupply bench (own row trim_supply)
+     - open: 0.760 mV at ss against 0.2 mV (was 1.178 mV)
    * - R5.6
      - the supply bench's guard read a stale measurement for the second
        sign; the shunt cell's met3 coupled D1 to S with 9.6 fF and D2 with

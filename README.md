@@ -88,41 +88,40 @@ The table gives each row of the specification's locked limits with its worst
 figure over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap high;
 ff 1.98 V 125 C, res and cap low), over -40 and 125 C at every corner for
 the delay rows, and over the mismatch samples that the row names. Every
-figure comes from the clean-clone `.ci/run` of commit 9395d40 (run F, also
+figure comes from the clean-clone `.ci/run` of commit 92a5dcb (run G, also
 named by the datasheet), which ran `signoff run` on both configurations.
 The preamp and the shunt cell are
 simulated from their extracted layout (capacitance) in every bench, and the
 other blocks from their schematics; signoff marks such mixed runs "on the
 schematic" in its table, and its notes list the blocks that had no layout.
-Model figures come from the real-number model with the tables that run F's
-model bench checks. Run F took 25.6 minutes on eight cores (empty HOME,
-CI=true), ended SIGNOFF PASS for both configurations and gave 217 tests
-passed, 0 failed; the benches' time was cut by running the model's nominal
-deck once a corner, taking trips from the offset servo, and shorter function
-windows (design notes 1.28). A clean-clone `.ci/run` of commit 8e311d5,
-which adds tests and wording to run F's tree, took 28.6 minutes, ended
-SIGNOFF PASS for both configurations with 221 tests passed, and gave the
-same figures; the same benches on the same circuit have taken 25.6 to 28.6
-minutes here, so the margin to 30 minutes is small. No row of the two
-sign-off configurations is open, and `signoff/pending` holds no row.
+Model figures come from the real-number model with the tables that run G's
+model bench checks. Run G took 30.2 minutes on eight cores (empty HOME,
+CI=true) and gave 255 tests passed, 0 failed. docslice_core ended SIGNOFF
+PASS. docslice ended SIGNOFF OPEN: every locked row is met, and two of the
+project's own rows are open and listed in `signoff/pending`, trim_supply
+(the trim against the supply) and drift_large_code (large codes over
+temperature; its one miss is a case beyond the trim's reach). Only SIGNOFF
+PASS is signed off. KLU in four benches then took time off the runs
+without moving a figure (design notes 1.29); the clean-clone run of that
+tree is given below the tables.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| SAR code within one step of the optimum, tt, 4 samples | <= 1 LSB | 1 | tt sample 3 | extracted core | met |
-| the same at every corner, 2 samples | <= 1 LSB | 1 | ss sample 2, ff samples 1 and 2 | extracted core | met |
+| SAR code within one step of the optimum, tt, 4 samples | <= 1 LSB | 1 | tt sample 1 | extracted core | met |
+| the same at every corner, 2 samples | <= 1 LSB | 1 | tt sample 1 | extracted core | met |
 | wrong decisions and shifted-out code, every corner | 0 | 0 | all | extracted core | met |
-| offset after trim, 27 C, tt, 4 samples | +-0.5 mV | 0.309 mV | tt sample 3 | extracted core | met |
-| untrimmed offset sigma, 10 samples (reported) | none | 7.77 mV | tt | extracted core | reported |
-| trim reach up / down | >= 20 mV | 23.81 / 23.83 mV | ff | extracted core | met |
+| offset after trim, 27 C, tt, 4 samples | +-0.5 mV | 0.369 mV | tt sample 3 | extracted core | met |
+| untrimmed offset sigma, 10 samples (reported) | none | 7.28 mV | tt | extracted core | reported |
+| trim reach up / down | >= 20 mV | 23.44 / 23.46 mV | ff | extracted core | met |
 | steps of the wrong sign | 0 | 0 | all | extracted core | met |
-| trim step | 0.3 to 0.9 mV | 0.374 to 0.477 mV | ff, ss | extracted core | met |
-| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.555 mV | ff sample 1 | extracted core | met (stretch 1 mV met) |
-| offset shift, CM 0.9 to 1.1 V, full scale | <= 1.5 mV | 1.15 mV | ss | extracted core | met |
-| delay, 10 mV overdrive after 100 mV, every corner at -40 and 125 C | <= 10 ns | 8.98 ns | ff 125 C | extracted core | met (stretch 5 ns missed) |
-| supply current, full-scale code, tt (largest of +-50 mV and the trip) | <= 220 uA | 163.2 uA | tt | extracted core | met |
+| trim step | 0.3 to 0.9 mV | 0.369 to 0.483 mV | ff, ss | extracted core | met |
+| offset at -40 and 125 C after trim at 27 C, 10 samples | +-2 mV | 0.548 mV | ff sample 2 | extracted core | met (stretch 1 mV met) |
+| offset shift, CM 0.9 to 1.1 V, full scale | <= 1.5 mV | 1.18 mV | ss | extracted core | met |
+| delay, 10 mV overdrive after 100 mV, every corner at -40 and 125 C | <= 10 ns | 8.96 ns | ff 125 C | extracted core | met (stretch 5 ns missed) |
+| supply current, full-scale code, tt (largest of +-50 mV and the trip) | <= 220 uA | 163.6 uA | tt | extracted core | met |
 | tail-feedback loop gain, peak | <= -6 dB | -28.1 dB | ff | extracted core | met |
 | start-up failures, fast and slow supply ramps, test mode | 0 | 0 | all | extracted core | met |
-| model minus transistors, trimmed offset, -40, 27, 125 C, 3 samples | +-0.3 mV | 0.157 mV | ss sample 1 | model, extracted core | met |
+| model minus transistors, trimmed offset, 0 and +-12 mV in series, -40, 0, 27, 85, 125 C, 3 samples | +-0.3 mV | 0.096 mV | tt sample 1 | model, extracted core | met |
 | outputs unknown after reset (Icarus) | 0 | 0 | | RTL | met |
 | tester-mode bench around the model, failures | 0 | 0 | | RTL, model | met |
 | worst setup slack, slow and fast, 5 % derate | >= 0 | 35.30 ns | slow | routed logic | met |
@@ -134,37 +133,39 @@ at each corner and temperature end, in ns:
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| tt, 1.8 V | 8.35 | 8.82 |
-| ss, 1.62 V, res and cap high | 8.88 | 8.91 |
-| ff, 1.98 V, res and cap low | 8.12 | 8.98 |
+| tt, 1.8 V | 8.32 | 8.82 |
+| ss, 1.62 V, res and cap high | 8.91 | 8.93 |
+| ff, 1.98 V, res and cap low | 8.05 | 8.96 |
 
 The stretch delay of 5 ns is missed at every corner: the fastest case is
-4.21 ns and the slowest 8.98 ns (ff, 125 C), and the attempts are in the
+4.22 ns and the slowest 8.96 ns (ff, 125 C), and the attempts are in the
 design notes, section 2.4.
 
-The project's own rows, from the design review (run F; the sat bench's
+The project's own rows, from the design review (run G; the sat bench's
 cells are schematic, the others use the extracted core):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| DR1 residual input difference in test mode | <= 0.2 mV | 0.0095 mV | ff | met |
-| R3.4 closed-loop overshoot of D1, D2 and F (core bench) | <= 10 % | 5.07 % | ss | met |
-| DR2 extra output transitions per step | 0 | 0 | all | met |
-| DR5 trim step at -40 and 125 C against 27 C | +-5 % | +2.56 % | ff | met |
-| DR6 stage-2 gain | >= 400 | 858 | ff | met |
+| DR1 residual input difference in test mode | <= 0.2 mV | 0.0094 mV | ff | met |
+| R3.4 closed-loop overshoot of D1, D2 and F (core bench) | <= 10 % | 5.08 % | ss | met |
+| DR2 extra output transitions per step, every corner at -40 and 125 C | 0 | 0 | all | met |
+| DR5 trim step at -40 and 125 C against 27 C | +-5 % | +1.83 % | ss | met |
+| DR6 stage-2 gain | >= 400 | 859 | ff | met |
 | DR7 DAC settling at ss, CM 0.9 V | <= 1000 ns | 755 ns | ss | met |
-| R3.2 feedback current against the shunt cell's current | +-3 % | +1.68 % | ff | met |
-| R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.106 V | ss | met |
-| mean trim step at 27 C (lsb bench, the planted string fault's row) | 0.3 to 0.9 mV | 0.372 mV | ff | met |
+| R3.2 feedback current against the shunt cell's current | +-3 % | +1.69 % | ff | met |
+| R3.1 Vds - Vdsat of every biased device (schematic cells) | >= 0.1 V | 0.104 V | ss | met |
+| mean trim step at 27 C (lsb bench, the planted string fault's row) | 0.3 to 0.9 mV | 0.364 mV | ff | met |
+| R5.5 trim_supply: offset at 1.62 and 1.98 V less that at 1.8 V, codes +0 and +-63, CM 0.9 and 1.1 V, -40, 27, 125 C | +-0.2 mV | 0.760 mV | ss 125 C, CM 1.1 V, code +63 | open (pending) |
+| R5.2 drift_large_code: 12 mV of each sign in series, trimmed at 27 C, offset at -40 and 125 C, 4 samples | +-1 mV | -2.12 mV (0.913 mV within the reach) | ff sample 1, beyond the reach | open (pending) |
+| R5.2 model_agreement_all: the model row on all four samples | +-0.3 mV | 0.096 mV | tt sample 1 | met |
 
 The core alone (`signoff run signoff/docslice_core.toml` on the same commit,
 extracted) ends SIGNOFF PASS: zero DRC errors in KLayout's and Magic's
 rules, LVS match for both cells, capacitance extracted (preamp 3114 um^2,
-shunt 1152 um^2), and core_loop_overshoot met with 5.07 % at ss (limit
+shunt 1152 um^2), and core_loop_overshoot met with 5.08 % at ss (limit
 10 %). The loads' loop is damped by 0.13 pF MOS capacitors from each D to
 vss and a light follower output P, and its step response at ss peaks at
-3.8 % at 2.5 ns, with later extrema of +0.18 % and -0.40 % (datasheet,
-figure 5). The two clamps on
+3.8 % at 2.5 ns (datasheet, figure 5). The two clamps on
 stage 2's output keep its cascodes out of triode, which is what keeps the
 damped comparator within the delay row (design notes, 2.4 to 2.6). The
 DAC's string is tied to S by a 12/12 MOS capacitor at its top and an 8/8 at
@@ -177,10 +178,21 @@ lengthened the DAC's settling (DR7, 755 ns at ss) and leaves the tester's
 The corner crossings outside CI (slow and cold, fast and hot at 1.62 and
 1.98 V, slow and hot at 1.62 V with resistors high and low, resistors
 against transistors) are recorded in the design notes, section 3 (`make
-crossings` on commit 9395d40). Every row holds at every crossing; the
-closest are the delay at ff with the resistors and capacitors high
+crossings` on commit 9395d40). Every row held at every crossing; the
+closest were the delay at ff with the resistors and capacitors high
 (9.60 ns at 125 C), DR5 there (+4.5 %) and the lsb bench's mean step at ss
-with them low (0.314 mV against 0.3 mV).
+with them low (0.314 mV against 0.3 mV). On this revision's DAC the lsb
+bench gives +3.41 % and 0.318 mV there; the other benches were not run at
+the crossings.
+
+The trim against the supply and large codes (design notes 2.9, 2.10;
+datasheet 5.5): the string diode's sink is cascoded, with its cascode gate
+on its own branch, which took the offset's move at full-scale code for a
+supply of 1.62 V against 1.8 V from 1.178 to 0.760 mV at ss; the string
+source, with 0.22 V across it at 1.62 V and CM 1.1 V, and the preamp's own
+output conductance are left. A detector that holds its threshold over the
+whole supply, common-mode and temperature range with a part at full-scale
+code cannot set it below about 3.2 mV, plus its noise.
 
 ## 3. Use
 
@@ -220,18 +232,25 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 ## 4. Model, logic and flow
 
 The model (`model/docslice_model.sv`) gives the offset as the sample's
-untrimmed offset at the code centre less the trim, a step with its own
-quadratic temperature coefficient times the level plus the step's deviation
-from a straight line, scaled on each sign by the sample's own step, and the delay as t0 + q / overdrive after a 100 mV
-underdrive, with one table a corner. The model bench (`benches/model.py`)
-has a nominal run at each corner, which simulates the nominal circuit at
-sixteen levels at -40, 27 and 125 C, the DAC alone at every level, five
-overdrives and the DAC's settling, fits the table (`model/fit.py`) and fails
-when the fit has moved the committed table beyond `model/fit.py`'s
-tolerance; each mismatch sample's run then compares the model's trimmed
-offset, with the committed table, against the transistors', taking the
-sample's own step from its offset 15 levels on each side of the code
-centre. The tester-mode bench
+untrimmed offset at the code centre (a parabola through -40, 27 and 125 C)
+less the trim: the nominal step, with its temperature dependence fitted
+through -40, 0, 27, 85 and 125 C, times the level plus the step's
+deviation from a straight line, scaled on each sign by the sample's own
+step in four segments (codes 0 to 15, 15 to 31, 31 to 47, 47 to 63) and by
+the sample's own step ratio at -40 and 125 C; and the delay as t0 + q /
+overdrive after a 100 mV underdrive, with one table a corner. The model
+bench's simulations are plain ngspice decks (`benches/model_nominal.sp`,
+`model_dac.sp`, `model_delay.sp`, `model_sample.sp`, each with its
+parameters at the top); `benches/model.py` composes each with the corner's
+header and netlist, runs it, fits and compares. A nominal run at each
+corner simulates the nominal circuit at sixteen levels at five
+temperatures, the DAC alone at every level, five overdrives and the DAC's
+settling, fits the table (`model/fit.py`) and fails when the fit has moved
+the committed table beyond `model/fit.py`'s tolerance. Each of four
+mismatch samples a corner is then trimmed by the search's rule three times,
+with the inputs shorted and with 12 mV of each sign in series (codes out to
+-63), and the model's trimmed offset, with the committed table, is
+compared with the transistors' at -40, 0, 27, 85 and 125 C. The tester-mode bench
 (`tb/logic_tester.sv`, `tb/logic_bench.sv`) runs the logic against the
 model at each corner's committed table. `flow/` runs the logic through
 OpenROAD-flow-scripts on sky130hd at the slow (ss, -40 C, 1.60 V) and fast
@@ -249,7 +268,7 @@ the damping capacitors' plates on P1 and P2 instead of vss in the layout
 ## 5. Documents
 
 The datasheet is `doc/datasheet.md`; its plots are generated by
-`doc/plots.py` from run F's values and the model's tables, and the loads'
+`doc/plots.py` from run G's values and the model's tables, and the loads'
 step response by `doc/step_plot.py` from the core bench's waveform of the
 drawn core (`make step-plot`). `doc/design-notes.md` keeps each design
 failure met and each attempt at a missed limit; `doc/design_review.rst` is

@@ -404,7 +404,7 @@ stepping. So the time goes with the number of points, and:
   check exists for a servo that holds the wrong node (1.16), an error that
   shows at every level; the steps between checked levels are judged by the
   trim_step and trim_monotonic rows. At tt the bench took 6.7 minutes alone
-  (it took 13.2 minutes in run H with every core busy).
+  (13.2 minutes in the clean-clone run of commit 8e311d5, every core busy).
 - trimsupply bench: two DC sweeps for each temperature and common mode
   (the supply and levels 0 and 127, then the supply at level 64), and the
   servo checked at three of the nine points (both supply ends at level
@@ -421,6 +421,64 @@ stepping. So the time goes with the number of points, and:
 - The cascoded string sink's first bias (design notes 2.9) made every
   operating point fall back on true gmin stepping, which would have slowed
   every DC bench; it was replaced before any sign-off run.
+
+Run G, the clean-clone `.ci/run` of commit 92a5dcb with the changes above
+and the model bench's decks on KLU (1.30), took 30.2 minutes (rc 0,
+docslice SIGNOFF OPEN on the two pending rows, docslice_core SIGNOFF PASS,
+255 tests passed): the benches' run-time sum was 12479 s against 12634 s
+in the clean-clone run of commit 8e311d5 (1.28), but the last runs to start ended later. The
+runs' own times (from their folders, all cores busy): function 4057 s,
+model 1488, startup 1282, drift 1064, trim 1040, delay 955, core 897,
+trimsupply 568. KLU (`option klu`) then went into the function, trim,
+drift and trimsupply benches. Against run G's own figures: function at tt,
+samples 1 and 2, the same codes and offsets to the printed digit in 313 s
+a run (about 500 s in run G); trim at tt and ss, every step within
+0.000001 mV, 293 s a run; drift at tt, samples 1 to 3, within 0.000003 mV;
+trimsupply at ss, within 0.00001 mV, in 116 s. The delay, startup and core
+benches stay on Sparse: they were not compared.
+
+### 1.30 The model at large codes and between its temperatures
+The model's agreement row compared three samples a corner whose codes were
++1 to +4 and -35 to -4, at the three temperatures through which the model's
+parabolas pass. The sample deck (benches/model_sample.sp) now trims each
+sample three times by the search's rule, with the inputs shorted and with
+12 mV of each sign in series, and compares the trimmed trip at the pins
+(the series offset cancels) at -40, 0, 27, 85 and 125 C; the model still
+takes the sample's untrimmed offset at -40, 27 and 125 C only. The model
+as it stood missed (tt, four samples, on the circuit of that afternoon, the
+runs' own points; `model/fit.py` reproduces them to 1 uV):
+
+| model | worst model - transistors |
+|---|---|
+| as in run F: the sample's step over codes 0 to 15 on each sign, the nominal step's parabola in temperature | -0.440 mV (sample 3, -12 mV in series, code +41, -40 C) |
+| and the nominal step fitted through five temperatures | -0.440 mV (the errors at 85 C halve) |
+| and the sample's own step ratio at -40 and 125 C | -0.206 mV |
+| and the sample's step over codes 15 to 31 (no temperature ratio) | -0.296 mV |
+| all three | -0.063 mV |
+
+On the landed DAC "all three" gave +0.368 mV for sample 1 at code -61: the
+step measured out to code 31 did not hold to code 61. The model now scales
+the nominal transfer by the sample's own step in four segments a sign
+(codes 0 to 15, 15 to 31, 31 to 47, 47 to 63, from the trip at codes
++-15, +-31, +-47 and +-63 at 27 C), by the sample's ratio of the step at
+-40 and 125 C to that at 27 C (codes 0 to 15), and fits the nominal step's
+temperature dependence through five temperatures (step_tc1 to step_tc4).
+The worst difference is then -0.096 mV (tt sample 1, +12 mV, -40 C) over
+the 180 values of four samples at tt, ss and ff (`signoff sim
+signoff/docslice.toml model --corner tt,ss,ff --samples 4`); codes reach
+-63 to +30 (the four seeds' offsets are all negative, so the positive codes
+stop at +16 to +30).
+
+The decks run on KLU (`set solver = klu`): an operating point there takes
+about half of Sparse's time to the same uV, and a sample's run with 120
+operating points took 70 s against 64 s for the former deck's 40 (216 s on
+Sparse). A deck that falls back on ngspice's transient operating point or
+fails a servo check on KLU runs once more on Sparse; none did in the runs
+above. The DAC deck (1.17), with the cascoded string sink, falls back on
+gmin stepping at every level: about 50 s on Sparse, 4 to 26 s on KLU. The
+DAC's settling time in the fitted table moves between 693 and 713 ns from
+run to run on the same cells (the tail of the 127 -> 0 step crosses the
+quarter-step band slowly), within the fit's 10 % tolerance.
 
 ## 2. Limits missed and their attempts
 
@@ -964,6 +1022,25 @@ trimsupply bench's worst figure; what is left is the string source's output
 conductance near the edge of saturation at 1.62 V and CM 1.1 V (the worst
 cases are all at CM 1.1 V) and the preamp's own part: a regulated mirror
 for the source and a cascode at D are the next revision's levers.
+
+### 2.10 Large codes over temperature (own row drift_large_code, limit 1 mV)
+Four mismatch samples a corner are trimmed at 27 C by the search's rule
+with 12 mV in series with the inputs, each sign in turn, and measured at
+-40 and 125 C (the model bench's sample deck, extracted core). A case
+within the reach keeps what the trim leaves at 27 C (less than one step)
+plus the drift at its code: the step's temperature dependence times the
+code (DR5, 1.5 to 1.8 % at the ends, about 0.3 mV at code -34 at ss) and
+the sample's own untrimmed drift. The worst such value is +0.91 mV (ss
+sample 2, +12 mV, code -34, -40 C: 0.48 mV left at 27 C, 0.43 mV of drift).
+
+ff sample 1 has -13.6 mV of its own: with +12 mV in series the search must
+take out 25.6 mV, and the code reaches 23.8 mV at ff. It stops at code -63
+with -2.30 mV left at 27 C, and gives -1.93 and -2.12 mV at the ends. This
+is the reach, not the drift: no trim of this step could do better, and the
+row stays pending until the reach grows (the half-step search's step, to at
+least 30 mV at every corner). Every other value lies within -0.32 and
++0.92 mV (46 of 48; `signoff sim signoff/docslice.toml model --corner
+tt,ss,ff --samples 4`). No attempt was made in this revision.
 
 ## 3. Corner crossings
 
