@@ -73,6 +73,9 @@ xff  clk out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(dref) v(cref) v(vdd) v(test) v(out) v(vcm) v(xdut.xtsw.gs) i(vidd)
 .control
+* KLU: the same events as Sparse at ss and ff, every level within 0.1 mV
+* (design notes 1.29)
+option klu
 op
 let t = v(dref)
 set vd = "$&t"

@@ -334,10 +334,11 @@ bias takes 0.5 uA of it (design notes 2.9).
 The search runs on the level index, keeps a trial bit while out is low, and
 waits 20 clocks a decision, so comp is sampled 18 clocks after the code
 changes. The model's worst settling time for a decision (DAC settling plus
-the delay at half a step of overdrive) is 893.6 ns at ss, against 900 ns at
-20 MHz and 1800 ns at 10 MHz: at 20 MHz only 6 ns are left, since the
-capacitor that ties the string's top to S (section 4) lengthened the DAC's
-settling from 484 to 774 ns at ss (the model tables of runs C and F), and a tester that
+the delay at half a step of overdrive) is 891.8 ns at ss (run G's tables),
+against 900 ns at 20 MHz and 1800 ns at 10 MHz: at 20 MHz only 8 ns are
+left, since the capacitor that ties the string's top to S (section 4)
+lengthened the DAC's settling from 484 to 774 ns at ss (the model tables of
+runs C and F; 774 ns in run G's), and a tester that
 wants margin clocks the search at 10 MHz or less. The tester-mode bench (`make logic-bench`) runs the logic against
 the model at each corner's table over 300 seeded cases a corner, with
 temperatures from -40 to 125 C, a quarter of them at 20 MHz, and counts

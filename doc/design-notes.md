@@ -434,8 +434,14 @@ drift and trimsupply benches. Against run G's own figures: function at tt,
 samples 1 and 2, the same codes and offsets to the printed digit in 313 s
 a run (about 500 s in run G); trim at tt and ss, every step within
 0.000001 mV, 293 s a run; drift at tt, samples 1 to 3, within 0.000003 mV;
-trimsupply at ss, within 0.00001 mV, in 116 s. The delay, startup and core
-benches stay on Sparse: they were not compared.
+trimsupply at ss, within 0.00001 mV, in 116 s.
+
+The clean-clone run of that tree (commit 571c201) took 28.7 minutes and
+failed: the startup bench's run at ff ran out of its 10 minutes (it had
+taken 535 s in run G). The startup bench now runs on KLU as well (at ss and
+ff the same events, and every level within 0.1 mV of run G's, 300 s a run
+with seven runs beside it) and has 20 minutes. The delay and core benches
+stay on Sparse: they were not compared.
 
 ### 1.30 The model at large codes and between its temperatures
 The model's agreement row compared three samples a corner whose codes were
