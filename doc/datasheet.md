@@ -267,8 +267,9 @@ Two of the project's rows on these terms are not met:
 - drift_large_code, at most 1 mV: ff sample 1 with +12 mV in series needs
   25.6 mV of trim against the 23.4 mV that the code reaches at ff; the
   search stops at code -63 with 2.30 mV left, which reads -2.12 mV at
-  125 C. The 46 cases within the reach lie within -0.32 and +0.92 mV
-  (design notes, 2.10).
+  125 C. The 46 cases within the reach lie within -0.32 and +0.92 mV.
+  With the string current 10 % higher (an attempt, not landed) that case
+  is trimmed within reach and reads 0.554 mV (design notes, 2.10).
 
 ## 6. Delay
 

@@ -443,6 +443,17 @@ ff the same events, and every level within 0.1 mV of run G's, 300 s a run
 with seven runs beside it) and has 20 minutes. The delay and core benches
 stay on Sparse: they were not compared.
 
+The clean-clone run of commit 58d88a9 took 31.3 minutes and failed again
+on a time-out: the drawn core's configuration ran its core bench for 603 s
+against 10 minutes. Its benches' run times summed to 13572 s against run
+G's 12479 s although four benches had moved to KLU; the delay bench, which
+did not change, took 1674 s against 955 s, so the machine ran slower in
+that run, and the time of one tree varies by more than a quarter from run
+to run here. The core bench now has 20 minutes in both configurations.
+CI's time is not within 30 minutes with margin: KLU in the function bench
+gave no measurable gain under full load, and the levers left are fewer
+runs (the function bench's eight) or shorter transients.
+
 ### 1.30 The model at large codes and between its temperatures
 The model's agreement row compared three samples a corner whose codes were
 +1 to +4 and -35 to -4, at the three temperatures through which the model's
@@ -1040,13 +1051,27 @@ the sample's own untrimmed drift. The worst such value is +0.91 mV (ss
 sample 2, +12 mV, code -34, -40 C: 0.48 mV left at 27 C, 0.43 mV of drift).
 
 ff sample 1 has -13.6 mV of its own: with +12 mV in series the search must
-take out 25.6 mV, and the code reaches 23.8 mV at ff. It stops at code -63
+take out 25.6 mV, and the code reaches 23.4 mV at ff (run G). It stops at code -63
 with -2.30 mV left at 27 C, and gives -1.93 and -2.12 mV at the ends. This
 is the reach, not the drift: no trim of this step could do better, and the
 row stays pending until the reach grows (the half-step search's step, to at
 least 30 mV at every corner). Every other value lies within -0.32 and
 +0.92 mV (46 of 48; `signoff sim signoff/docslice.toml model --corner
-tt,ss,ff --samples 4`). No attempt was made in this revision.
+tt,ss,ff --samples 4`).
+
+Attempt 1 (not landed): the string current 10 % higher (the diode's sink
+9.35/6 for 8.5/6), on a copy of the tree, model bench at ff (`signoff sim
+... model --corner ff --samples 2`; the nominal run's refit was not
+compared). The step grows about 12 %, the reach at ff to about 26 mV, and
+ff sample 1's +12 mV case is trimmed within reach: 0.037 mV left at 27 C,
+0.554 mV at -40 C and 0.275 mV at 125 C (the -12 mV case 0.132 and 0.002
+mV). It was not landed: a larger step moves every trim figure (the residual
+after trim, which offset_tt holds to 0.5 mV at tt, grows with it; the CM
+shift and trim_supply grow with the reach; DR7 and the delay at full scale
+move with the string current), and none of those benches was run on it.
+Attempts with 9.8/6 and 10.2/6 were started and stopped unfinished. The
+step and the reach are the half-step search's to redesign; the row stays
+pending until then.
 
 ## 3. Corner crossings
 
