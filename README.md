@@ -101,9 +101,14 @@ PASS. docslice ended SIGNOFF OPEN: every locked row is met, and two of the
 project's own rows are open and listed in `signoff/pending`, trim_supply
 (the trim against the supply) and drift_large_code (large codes over
 temperature; its one miss is a case beyond the trim's reach). Only SIGNOFF
-PASS is signed off. KLU in four benches then took time off the runs
-without moving a figure (design notes 1.29); the clean-clone run of that
-tree is given below the tables.
+PASS is signed off. KLU in four benches then gave the same figures on
+local runs (design notes 1.29), but the clean-clone runs of the next two
+commits failed on bench time-outs (the startup bench at ff, then the core
+bench of the drawn core, which ran past 10 minutes) and took 28.7 and 31.3
+minutes: the time of one tree varies here by more than a quarter from run
+to run, and CI is not within 30 minutes with margin. Both benches now have
+20 minutes; the clean-clone run of that commit (3040440) is the last of
+this revision.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
