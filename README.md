@@ -107,8 +107,9 @@ commits failed on bench time-outs (the startup bench at ff, then the core
 bench of the drawn core, which ran past 10 minutes) and took 28.7 and 31.3
 minutes: the time of one tree varies here by more than a quarter from run
 to run, and CI is not within 30 minutes with margin. Both benches now have
-20 minutes; the clean-clone run of that commit (3040440) is the last of
-this revision.
+20 minutes. The clean-clone run of that commit (3040440) took 23.5
+minutes, rc 0: docslice SIGNOFF OPEN on the same two pending rows,
+docslice_core SIGNOFF PASS, 255 tests passed.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
