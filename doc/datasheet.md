@@ -310,7 +310,7 @@ Each load is a PMOS diode whose connection runs through an NMOS follower,
 so the loop through the drain D and the follower's output P has two poles.
 Figure 5 gives its closed-loop step on the drawn core at ss: 0.4 uA stepped
 into D1 with every loop closed and the inputs at the trip. D1 rises to
-3.8 % above its final value at 2.5 ns and then settles (run G, `signoff run
+3.8 % above its final value at 2.5 ns (run G; the later extrema were not re-read in this run; `signoff run
 signoff/docslice_core.toml`, extracted). The worst of the core bench over
 D1, D2 and the sense node F, the three codes and both directions is 5.08 %,
 at ss.
