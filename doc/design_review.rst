@@ -6,7 +6,7 @@ The plan was reviewed before any circuit existed (DR1 to DR7), a second
 review of the plan added R2.1 to R2.3, and a review of the first whole
 circuit on the schematic added R3.1 to R3.9; R4.1 was found while probing
 the delay of the damped versions of R3.4, and a review of the drawn core
-and the completed specification added R5.1 to R5.6. R5.4 (noise, voted
+and the completed specification added R5.1 to R5.7. R5.4 (noise, voted
 decisions and hysteresis) is not mended yet and is not in this table. Each row gives the failing
 case, its severity, the fix, the run that covers it and its state. The
 state is that of the ``.ci/run`` of this revision (``signoff run
@@ -260,4 +260,12 @@ rows still open are listed with their figures in ``signoff/pending``.
        datasheet's opening claim names the runs and samples behind it
      - supply bench and ``make test``; ``signoff run
        signoff/docslice_core.toml`` (extraction); datasheet
+     - held
+   * - R5.7
+     - the datasheet's 0.92 mV drift after trim named no conditions; its
+       full-scale temperature term scaled DR5's averaged step
+     - low
+     - conditions named (1.8 V, CM 1.0 V); that term and the 3.2 mV sum
+       called lower bounds at full-scale code
+     - datasheet
      - held

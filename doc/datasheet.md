@@ -14,8 +14,10 @@ threshold at every code and the trim step moves only a few per cent from -40
 to 125 C. Ten mismatch samples a corner at tt, ss and ff, trimmed at 27 C
 with codes from -37 to +9, stayed within 0.55 mV from -40 to 125 C, and four
 samples a corner trimmed against 12 mV of each sign in series (codes out to
--63) within 0.92 mV wherever the trim could reach (run G, sections 5.3 and
-5.5). A part trimmed at 1.8 V moves by up to 0.76 mV at full-scale code
+-63) within 0.92 mV at 1.8 V and CM 1.0 V wherever the trim could reach
+(run G, sections 5.3 and 5.5). The drift after trim grows with the code,
+and parts that need a code near full scale at ss move by more than this.
+A part trimmed at 1.8 V moves by up to 0.76 mV at full-scale code
 when used at 1.62 or 1.98 V, against the project's 0.2 mV (section 5.5). The trim
 logic, clocked by the tester, runs a successive-approximation search of the
 code with the inputs shorted to the common mode, and shifts the code in and
@@ -241,20 +243,21 @@ the corners, at code +0 and at full scale (run G, extracted core).
 | term | code +0 | full-scale code | source |
 |---|---|---|---|
 | left by the search at 27 C, below one step | 0.48 mV | 0.48 mV | largest step, ss (trim bench) |
-| the step's temperature dependence times the code | 0 | 0.56 mV | DR5 1.83 % (lsb bench, ss) x 63 x 0.483 mV |
+| the step's temperature dependence times the code | 0 | 0.56 mV | DR5 1.83 % (lsb bench, ss) x 63 x 0.483 mV: extrapolated from DR5, the nominal circuit's step averaged over the whole code at CM 1.0 V; a part at full-scale code moves by more |
 | the mismatch's own drift, 27 C to -40 or 125 C | 0.22 mV | 0.22 mV | untrimmed offset of the model bench's 12 samples |
 | supply 1.62 or 1.98 V against 1.8 V | 0.08 mV | 0.76 mV | trimsupply bench (ss, 125 C, CM 1.1 V) |
 | common mode 0.9 to 1.1 V | not run | 1.18 mV | cm bench (ss) |
-| sum | 0.78 mV and the common mode's part | 3.20 mV | |
+| sum | 0.78 mV and the common mode's part | 3.20 mV | a lower bound at full-scale code, whose temperature term is more than the row above |
 
 So a detector that must hold its threshold over the whole supply, common
 mode and temperature range, with a part that needed a full-scale code,
-cannot set it below about 3.2 mV plus its noise (not yet given). The
-measured combinations are smaller than the sum: the drift bench's thirty
-samples (codes -37 to +9) stay within 0.55 mV at -40 and 125 C, and the
-model bench's samples trimmed against 12 mV in series (codes to -63) within
-0.92 mV, at 1.8 V and CM 1.0 V; the search's residual and the drift add
-there, the supply and the common mode do not.
+cannot set it below 3.2 mV plus its noise (not yet given); for such a
+part the sum is a lower bound. The measured combinations are smaller than
+the sum: the drift bench's thirty samples (codes -37 to +9) stay within
+0.55 mV at -40 and 125 C, and the model bench's samples trimmed against
+12 mV in series (codes to -63) within 0.92 mV, at 1.8 V and CM 1.0 V;
+the search's residual and the drift add there, the supply and the common
+mode do not. No bench of run G trims a part near full scale at ss.
 
 Two of the project's rows on these terms are not met:
 
