@@ -6,9 +6,10 @@ The plan was reviewed before any circuit existed (DR1 to DR7), a second
 review of the plan added R2.1 to R2.3, and a review of the first whole
 circuit on the schematic added R3.1 to R3.9; R4.1 was found while probing
 the delay of the damped versions of R3.4, and a review of the drawn core
-and the completed specification added R5.1 to R5.7. R5.4 (noise, voted
-decisions and hysteresis) is not mended yet and is not in this table. Each row gives the failing
-case, its severity, the fix, the run that covers it and its state. The
+and the completed specification added R5.1 to R5.6; R5.7 was found later,
+in the datasheet's figures after run G. R5.4 (noise, voted decisions and
+hysteresis) is not mended yet and is not in this table. Each row gives the
+failing case, its severity, the fix, the run that covers it and its state. The
 state is that of the ``.ci/run`` of this revision (``signoff run
 signoff/docslice.toml``, schematic figures unless the row says extracted);
 rows still open are listed with their figures in ``signoff/pending``.

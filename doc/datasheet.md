@@ -247,7 +247,7 @@ the corners, at code +0 and at full scale (run G, extracted core).
 | the mismatch's own drift, 27 C to -40 or 125 C | 0.22 mV | 0.22 mV | untrimmed offset of the model bench's 12 samples |
 | supply 1.62 or 1.98 V against 1.8 V | 0.08 mV | 0.76 mV | trimsupply bench (ss, 125 C, CM 1.1 V) |
 | common mode 0.9 to 1.1 V | not run | 1.18 mV | cm bench (ss) |
-| sum | 0.78 mV and the common mode's part | 3.20 mV | a lower bound at full-scale code, whose temperature term is more than the row above |
+| sum | 0.78 mV and the common mode's part | 3.20 mV | a lower bound at full-scale code, where the circuit's temperature term is larger than the row above gives |
 
 So a detector that must hold its threshold over the whole supply, common
 mode and temperature range, with a part that needed a full-scale code,
