@@ -243,7 +243,7 @@ the corners, at code +0 and at full scale (run G, extracted core).
 | term | code +0 | full-scale code | source |
 |---|---|---|---|
 | left by the search at 27 C, below one step | 0.48 mV | 0.48 mV | largest step, ss (trim bench) |
-| the step's temperature dependence times the code | 0 | 0.56 mV | DR5 1.83 % (lsb bench, ss) x 63 x 0.483 mV: extrapolated from DR5, the nominal circuit's step averaged over the whole code at CM 1.0 V; a part at full-scale code moves by more |
+| the step's temperature dependence times the code | 0 | 0.56 mV | DR5 1.83 % (lsb bench, ss) x 63 x 0.483 mV: extrapolated from DR5, the nominal circuit's step averaged over the whole code at CM 1.0 V; a part at full-scale code at ss moves by more |
 | the mismatch's own drift, 27 C to -40 or 125 C | 0.22 mV | 0.22 mV | untrimmed offset of the model bench's 12 samples |
 | supply 1.62 or 1.98 V against 1.8 V | 0.08 mV | 0.76 mV | trimsupply bench (ss, 125 C, CM 1.1 V) |
 | common mode 0.9 to 1.1 V | not run | 1.18 mV | cm bench (ss) |
